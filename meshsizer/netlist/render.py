@@ -1,0 +1,72 @@
+"""Cell netlists and testbenches from jinja2 templates."""
+
+import argparse
+import json
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+def environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+
+
+def read_sizing(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"sizing file {path} is missing: run 'make size' first")
+    try:
+        sizing = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise NetlistError(f"sizing file {path} is not valid JSON: {error}") from None
+    for key in ("cell", "ports", "devices"):
+        if key not in sizing:
+            raise NetlistError(f"sizing file {path} has no '{key}'")
+    for device in sizing["devices"]:
+        for key in ("name", "model", "drain", "gate", "source", "bulk", "w_um", "l_um", "ng"):
+            if key not in device:
+                raise NetlistError(f"device {device.get('name', '?')} in {path} has no '{key}'")
+    return sizing
+
+
+def cell(sizing_path, output):
+    sizing = read_sizing(sizing_path)
+    text = environment().get_template(f"{sizing['cell']}.spice.j2").render(source=str(sizing_path), **sizing)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text(text)
+    return output
+
+
+def bench(name, sizing_path, output, **values):
+    sizing = read_sizing(sizing_path)
+    values.setdefault("standalone", False)
+    text = environment().get_template(f"{name}.sp.j2").render(source=str(sizing_path), sizing=sizing, **values)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text(text)
+    return output
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write a cell netlist or a testbench")
+    parser.add_argument("sizing")
+    parser.add_argument("output")
+    parser.add_argument("--bench")
+    args = parser.parse_args()
+    if args.bench:
+        bench(args.bench, args.sizing, args.output)
+    else:
+        cell(args.sizing, args.output)
+
+
+if __name__ == "__main__":
+    main()

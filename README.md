@@ -1,0 +1,68 @@
+# meshsizer
+
+meshsizer designs `dsm2`, a fully differential second-order switched-capacitor delta-sigma
+modulator with a 1-bit quantizer, for the readout channels of a radiation-detector chip on IHP
+SG13G2. The modulator runs from a 1.024 MHz clock, digitizes a 4 kHz band (an oversampling ratio
+of 128) and works from 3.0 to 3.6 V and from -40 to 125 °C. It uses only the thick-oxide devices
+`sg13_hv_nmos` and `sg13_hv_pmos`, `cap_cmim` capacitors and `rppd` resistors.
+
+The tool sizes each cell from equations and gm/ID tables, writes the netlists from jinja2
+templates, tiles the kit's unit devices into layout with KLayout's Python module, and hands every
+cell to the `signoff` command for DRC, LVS, extraction and the specification table.
+
+## Status
+
+The integrator OTA is the first cell that is built. It is a fully differential folded cascode
+with a PMOS input pair and a common-mode control pin (`CMC`). The switched-capacitor CMFB that
+drives that pin belongs to the integrators, so the `ota_ac` testbench closes the common-mode loop
+with a source at the pin. Every row and part that is not met or not built yet is listed in
+`signoff/pending`.
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| INP, INN | input | differential input, common mode at VCM |
+| OUTP, OUTN | output | differential output |
+| CMC | input | common-mode control, from the integrator's CMFB |
+| VBN | bias | 1 µA into the pin from the bias generator, also the CMFB's reference voltage |
+
+## Set-up
+
+The project needs the machine's EDA tools on PATH: ngspice 45, Magic, Netgen, KLayout and the
+`signoff` command, with the IHP SG13G2 kit under `$PDK_ROOT`. Python packages install with
+`pip install -e ".[test]"`.
+
+```
+make        # the main job: gm/ID tables, sizing, netlists, testbenches and GDS
+make test   # the tests (pytest) and the short sign-off, signoff run signoff/dsm2.toml
+```
+
+`signoff` is the project's sign-off tool. Its last line is the verdict, and only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
+list. `make signoff-full` runs `signoff/dsm2_full.toml`, with every corner and 30 mismatch samples.
+
+Every ngspice run of meshsizer sets `PDK=ihp-sg13g2`, because the kit's start-up file reads that
+variable and this machine's environment names another kit.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `design/dsm2.toml` | design targets and sizing choices |
+| `meshsizer/gmid/` | ngspice DC sweeps into `build/gmid/DEVICE.npz` and their lookup |
+| `meshsizer/size/` | sizing, written to `build/sizing/CELL.json` |
+| `meshsizer/netlist/` | jinja2 templates of the cells and testbenches |
+| `meshsizer/layout/` | unit devices, tiler, routes and one floorplan per cell |
+| `meshsizer/check/` | the project's own checks, such as the cross-simulation |
+| `signoff/` | the locked specification, the sign-off configurations and the pending list |
+| `tests/` | pytest tests, `cases/` for inputs the project writes and `faults/` for planted bugs |
+| `study/` | one-off studies, such as the simulation-cost probe |
+| `doc/` | design notes and the review table |
+
+Generated files (tables, netlists, GDS, extraction and waveforms) go to `build/` and are never
+committed.
+
+## Packages
+
+numpy, scipy, jinja2, klayout (the standalone `klayout.db` module) and pytest come from PyPI.
+pygmid is not used, because meshsizer reads its own tables.
