@@ -1,8 +1,8 @@
 """Device list of a cell, read from the sizing JSON and checked for what the PCells can draw."""
 
-import json
 from dataclasses import dataclass
-from pathlib import Path
+
+from meshsizer import sizing_file
 
 MODELS = {"sg13_hv_nmos": ("nmosHV", 0.45), "sg13_hv_pmos": ("pmosHV", 0.40)}
 MIN_FINGER_UM = 0.30
@@ -70,25 +70,10 @@ def check(device, path):
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"sizing file {path} is missing")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise LayoutError(f"sizing file {path} is not valid JSON: {error}") from None
-    if not isinstance(data, dict):
-        raise LayoutError(f"sizing file {path} holds no object")
-    for key in ("cell", "ports", "devices"):
-        if key not in data:
-            raise LayoutError(f"sizing file {path} has no '{key}'")
+    data = sizing_file.read(path, LayoutError)
 
     devices = []
     for entry in data["devices"]:
-        missing = [key for key in ("name", "model", "drain", "gate", "source", "bulk", "w_um", "l_um", "ng")
-                   if key not in entry]
-        if missing:
-            raise LayoutError(f"device {entry.get('name', '?')} in {path} has no {', '.join(missing)}")
         try:
             device = Device(str(entry["name"]), entry["model"], entry["drain"], entry["gate"], entry["source"],
                             entry["bulk"], float(entry["w_um"]), float(entry["l_um"]), int(entry["ng"]),

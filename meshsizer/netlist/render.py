@@ -1,10 +1,11 @@
 """Cell netlists and testbenches from jinja2 templates."""
 
 import argparse
-import json
 from pathlib import Path
 
 import jinja2
+
+from meshsizer import sizing_file
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -22,21 +23,7 @@ def environment():
 
 
 def read_sizing(path):
-    path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"sizing file {path} is missing: run 'make size' first")
-    try:
-        sizing = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise NetlistError(f"sizing file {path} is not valid JSON: {error}") from None
-    for key in ("cell", "ports", "devices"):
-        if key not in sizing:
-            raise NetlistError(f"sizing file {path} has no '{key}'")
-    for device in sizing["devices"]:
-        for key in ("name", "model", "drain", "gate", "source", "bulk", "w_um", "l_um", "ng"):
-            if key not in device:
-                raise NetlistError(f"device {device.get('name', '?')} in {path} has no '{key}'")
-    return sizing
+    return sizing_file.read(path, NetlistError)
 
 
 def cell(sizing_path, output):

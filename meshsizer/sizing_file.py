@@ -1,0 +1,31 @@
+"""Reading the sizing file that every later stage starts from."""
+
+import json
+from pathlib import Path
+
+DEVICE_KEYS = ("name", "model", "drain", "gate", "source", "bulk", "w_um", "l_um", "ng")
+
+
+class SizingFileError(RuntimeError):
+    pass
+
+
+def read(path, error=SizingFileError):
+    """The sizing as a dict, with every key that the netlister and the tiler need; raises error otherwise."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"sizing file {path} is missing: run 'make size' first")
+    try:
+        sizing = json.loads(path.read_text())
+    except json.JSONDecodeError as reason:
+        raise error(f"sizing file {path} is not valid JSON: {reason}") from None
+    if not isinstance(sizing, dict):
+        raise error(f"sizing file {path} holds no object")
+    for key in ("cell", "ports", "devices"):
+        if key not in sizing:
+            raise error(f"sizing file {path} has no '{key}'")
+    for device in sizing["devices"]:
+        missing = [key for key in DEVICE_KEYS if key not in device]
+        if missing:
+            raise error(f"device {device.get('name', '?')} in {path} has no {', '.join(missing)}")
+    return sizing
