@@ -12,7 +12,7 @@ GDS := $(BUILD)/gds/ota.gds
 
 SOURCES = $(shell find meshsizer -name '*.py' -o -name '*.j2')
 
-.PHONY: all tables size netlist gds crosssim signoff signoff-full test clean
+.PHONY: all tables slice pygmid charts size netlist gds crosssim signoff signoff-full test clean
 
 all: gds netlist
 
@@ -21,8 +21,20 @@ size: $(SIZING)
 netlist: $(NETLISTS) $(BENCHES)
 gds: $(GDS)
 
-$(TABLES) &: $(DESIGN) meshsizer/gmid/sweep.py meshsizer/gmid/templates/sweep.sp.j2
+$(TABLES) &: $(DESIGN) meshsizer/gmid/sweep.py meshsizer/gmid/templates/sweep.sp.j2 meshsizer/ngspice.py
 	$(PYTHON) -m meshsizer.gmid.sweep $(DESIGN) $(BUILD)/gmid --runs $(BUILD)/runs/gmid
+
+# the committed slice of the tables that the lookup tests read
+slice: $(TABLES)
+	for device in sg13_hv_nmos sg13_hv_pmos; do \
+	  $(PYTHON) -m meshsizer.gmid.slice $(BUILD)/gmid/$$device.npz tests/cases/gmid/$$device.npz; done
+
+pygmid: $(TABLES)
+	$(PYTHON) -m meshsizer.gmid.export $(BUILD)/gmid $(BUILD)/gmid/pygmid
+
+# needs the plot extra (matplotlib)
+charts: $(TABLES)
+	$(PYTHON) -m meshsizer.gmid.charts $(BUILD)/gmid doc/gmid
 
 $(SIZING): $(DESIGN) $(TABLES) meshsizer/size/ota.py
 	$(PYTHON) -m meshsizer.size.ota $(DESIGN) $(BUILD)/gmid $@

@@ -5,13 +5,14 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
+from meshsizer import kit
 from meshsizer.gmid.sweep import QUANTITIES
 
 AXES = ("temperatures", "lengths_um", "vds", "vsb")
 
 # Currents and conductances change exponentially with VSB and VGS in weak inversion,
 # so they are interpolated in their logarithm.
-LOGARITHMIC = ("ids", "gm", "gds", "gmb", "cgg", "sfl", "sid")
+LOGARITHMIC = ("ids", "gm", "gds", "gmb", "cgg", "noise_low", "noise_high")
 
 
 class TableError(RuntimeError):
@@ -41,20 +42,23 @@ def derived(raw, width_um):
         "cgd_w": raw["cgd"] / width_um,
         "vth": raw["vth"],
         "vdsat": raw["vdss"],
-        # noise current densities at 1 Hz (flicker) and white, per unit width
-        "sfl_w": raw["sfl"] / width_um,
-        "sid_w": raw["sid"] / width_um,
+        # drain current noise per unit width at the table's two noise frequencies
+        "noise_low_w": raw["noise_low"] / width_um,
+        "noise_high_w": raw["noise_high"] / width_um,
     }
 
 
 class Table:
-    def __init__(self, path):
+    def __init__(self, path, kit_name="ihp-sg13g2"):
+        kit.kit_root(kit_name)
         path = Path(path)
         if not path.is_file():
             raise TableError(f"gm/ID table {path} is missing: run 'make tables' first")
         try:
             data = np.load(path, allow_pickle=False)
             self.device = str(data["device"])
+            self.kit = str(data["kit"])
+            self.run = str(data["run"])
             self.corners = [str(c) for c in data["corners"]]
             self.axes = [np.asarray(data[a], dtype=float) for a in AXES]
             self.vgs = np.asarray(data["vgs"], dtype=float)
@@ -62,6 +66,8 @@ class Table:
             self.raw = {q: np.asarray(data[q], dtype=float) for q in QUANTITIES}
         except (KeyError, ValueError, OSError) as error:
             raise TableError(f"gm/ID table {path} cannot be read: {error}") from None
+        if self.kit != kit_name:
+            raise TableError(f"gm/ID table {path} was swept on {self.kit}, not {kit_name}")
         expected = (len(self.corners), *(len(a) for a in self.axes), len(self.vgs))
         for q, values in self.raw.items():
             if values.shape != expected:
@@ -144,5 +150,5 @@ class Table:
         return float(np.interp(ft, x, curves["gm_id"][branch]))
 
 
-def load(folder, device):
-    return Table(Path(folder) / f"{device}.npz")
+def load(folder, device, kit_name="ihp-sg13g2"):
+    return Table(Path(folder) / f"{device}.npz", kit_name)

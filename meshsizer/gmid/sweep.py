@@ -1,7 +1,9 @@
 """DC sweeps of the hv devices in batch ngspice, collected into one table per device."""
 
 import argparse
+import datetime
 import itertools
+import subprocess
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -11,7 +13,12 @@ import numpy as np
 
 from meshsizer import kit, ngspice
 
-QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdss", "sfl", "sid")
+OPERATING_POINT = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdss")
+
+# drain current noise densities from .noise, in A^2/Hz
+NOISE = ("noise_low", "noise_high")
+
+QUANTITIES = OPERATING_POINT + NOISE
 
 # PSP reports these as signed charges' derivatives or signed currents
 MAGNITUDES = ("ids", "vth", "vdss", "cgd")
@@ -28,8 +35,12 @@ class SweepError(RuntimeError):
 
 def read_plan(path):
     with open(path, "rb") as handle:
-        plan = tomllib.load(handle)["gmid"]
-    for key in ("devices", "corners", "temperatures", "lengths_um", "vds", "vsb", "vgs_max", "vgs_step", "width_um", "fingers"):
+        targets = tomllib.load(handle)
+    plan = targets["gmid"]
+    plan["kit"] = targets["kit"]["name"]
+    kit.kit_root(plan["kit"])
+    for key in ("devices", "corners", "temperatures", "lengths_um", "vds", "vsb", "vgs_max", "vgs_step", "width_um", "fingers",
+                "noise_vgs_step", "noise_low_hz", "noise_high_hz"):
         if key not in plan:
             raise SweepError(f"{path} has no gmid.{key}")
     return plan
@@ -52,7 +63,10 @@ def deck(model, corner, temp, l_um, plan):
         ng=plan["fingers"],
         polarity=DEVICES[model]["polarity"],
         device=DEVICES[model]["instance"],
-        quantities=QUANTITIES,
+        quantities=OPERATING_POINT,
+        noise_vgs=noise_grid(plan),
+        noise_low_hz=plan["noise_low_hz"],
+        noise_high_hz=plan["noise_high_hz"],
         vds_list=plan["vds"],
         vsb_list=plan["vsb"],
         vgs_max=plan["vgs_max"],
@@ -60,17 +74,46 @@ def deck(model, corner, temp, l_um, plan):
     )
 
 
+def vgs_grid(plan):
+    return np.arange(int(round(plan["vgs_max"] / plan["vgs_step"])) + 1) * plan["vgs_step"]
+
+
+def noise_grid(plan):
+    return np.arange(int(round(plan["vgs_max"] / plan["noise_vgs_step"])) + 1) * plan["noise_vgs_step"]
+
+
+def read_block(path, rows, columns):
+    if not path.is_file():
+        raise SweepError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape != (rows, columns):
+        raise SweepError(f"{path} holds {data.shape}, expected {(rows, columns)}")
+    return data
+
+
 def sweep_one(job):
     model, corner, temp, l_um, plan, folder = job
+    folder = Path(folder)
+
+    # the noise files are appended to, so a run starts from an empty folder
+    if folder.exists():
+        for old in folder.glob("*.txt"):
+            old.unlink()
     ngspice.run(deck(model, corner, temp, l_um, plan), folder, name="sweep")
-    vgs_count = int(round(plan["vgs_max"] / plan["vgs_step"])) + 1
-    block = np.zeros((len(QUANTITIES), len(plan["vds"]), len(plan["vsb"]), vgs_count))
+
+    vgs, noise_vgs = vgs_grid(plan), noise_grid(plan)
+    decades = round(np.log10(plan["noise_high_hz"] / plan["noise_low_hz"])) + 1
+    block = np.zeros((len(QUANTITIES), len(plan["vds"]), len(plan["vsb"]), len(vgs)))
     for vsb_index, vds_index in itertools.product(range(len(plan["vsb"])), range(len(plan["vds"]))):
-        path = Path(folder) / f"sweep_{vsb_index}_{vds_index}.txt"
-        data = np.loadtxt(path)
-        if data.shape != (vgs_count, 2 * len(QUANTITIES)):
-            raise SweepError(f"{path} holds {data.shape}, expected {(vgs_count, 2 * len(QUANTITIES))}")
-        block[:, vds_index, vsb_index, :] = data[:, 1::2].T
+        data = read_block(folder / f"sweep_{vsb_index}_{vds_index}.txt", len(vgs), 2 * len(OPERATING_POINT))
+        block[: len(OPERATING_POINT), vds_index, vsb_index, :] = data[:, 1::2].T
+
+        # Noise is simulated on a coarser VGS grid and brought onto the fine one in its logarithm.
+        noise = read_block(folder / f"noise_{vsb_index}_{vds_index}.txt", len(noise_vgs) * decades, 2)
+        spectrum = noise[:, 1].reshape(len(noise_vgs), decades) ** 2
+        for number, column in ((0, 0), (1, decades - 1)):
+            logarithm = np.log(np.maximum(spectrum[:, column], 1e-60))
+            block[len(OPERATING_POINT) + number, vds_index, vsb_index, :] = np.exp(np.interp(vgs, noise_vgs, logarithm))
     return block
 
 
@@ -93,15 +136,27 @@ def build(model, plan, run_root, workers=None):
     width = plan["width_um"]
     return {
         "device": model,
+        "kit": plan["kit"],
+        "run": run_name(),
         "corners": np.array(corners),
         "temperatures": np.array(temps, dtype=float),
         "lengths_um": np.array(lengths, dtype=float),
         "vds": np.array(plan["vds"], dtype=float),
         "vsb": np.array(plan["vsb"], dtype=float),
-        "vgs": np.arange(shape[-1]) * plan["vgs_step"],
+        "vgs": vgs_grid(plan),
+        "noise_hz": np.array([plan["noise_low_hz"], plan["noise_high_hz"]], dtype=float),
         "width_um": np.array(width),
         **{q: table[q] for q in QUANTITIES},
     }
+
+
+def run_name():
+    """Which run made the table, for the charts and documents that quote it."""
+    version = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
+    simulator = next((line.strip("* \n") for line in version.splitlines() if "ngspice-" in line), "ngspice")
+    simulator = simulator.split(":")[0].strip()
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"make tables, {stamp}, {simulator}"
 
 
 def main():

@@ -64,5 +64,6 @@ committed.
 
 ## Packages
 
-numpy, scipy, jinja2, klayout (the standalone `klayout.db` module) and pytest come from PyPI.
-pygmid is not used, because meshsizer reads its own tables.
+numpy, scipy, jinja2, klayout (the standalone `klayout.db` module), pytest and pygmid come from
+PyPI. pygmid is used only to read our tables in a test (`doc/gmid.md`). matplotlib is an optional
+extra (`pip install -e ".[plot]"`) for `make charts`.
