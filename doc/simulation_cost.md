@@ -1,0 +1,148 @@
+# Simulation cost of a dsm2 transient
+
+We want one 4096-clock transistor-level transient of the whole modulator to run in 12 minutes on one core of this machine, which is 0.176 s per clock. To find out whether that is realistic we built a stand-in of dsm2 with the full device count and timed it in ngspice 45. The short answer is that it is not. At the settings a designer would start from, the stand-in costs about 3.5 s per clock, so a 4096-clock run takes about four hours. None of the levers we tried brings it near the budget. On top of that, every trapezoidal and gear run stopped with a NaN at a clock edge before 100 clocks, and the only run that finished, with backward Euler, cost 7.5 s per clock.
+
+Every figure below comes from `study/simulation_cost/run.py`, run on 2026-12-23 on this machine (8 cores by `nproc`, shared with other workers, each case on one thread) with ngspice-45 and the OTA netlist `build/netlist/ota.spice` of sha1 `19a6bed01da0`. A figure names its case, and each case has its own folder under `build/study/simulation_cost/`.
+
+## The stand-in
+
+The deck `study/simulation_cost/dsm2_standin.cir` is a fully differential second-order Boser-Wooley modulator built from sg13_hv_nmos, sg13_hv_pmos and cap_cmim only. Both integrators sample on phase 1 and integrate on phase 2 with bottom-plate sampling. The sampling cap is also the DAC cap, its bottom plate going to VREFP or VREFN on the delayed phase 2 according to the latched bit. Each integrator uses the real OTA and a switched-capacitor CMFB that drives the OTA's CMC pin. The CMFB takes the OTA's own VBN as its reference, since the current OTA sizing puts CMC at about 0.845 V for an output at VCM against 0.853 V on VBN. The StrongARM comparator evaluates on phase 1, a NAND latch holds the bit through phase 2, and a static flip-flop clocked on the rising edge of phase 2 gives DOUT outside the loop.
+
+| block | MOSFETs | cap_cmim | contents |
+|---|---|---|---|
+| two OTAs | 40 | 0 | `build/netlist/ota.spice` as it stands |
+| sampling and DAC switches | 32 | 0 | per branch a transmission gate each to the input, VREFP and VREFN, and nmos top-plate switches to VCM and the summing node |
+| two SC CMFBs | 20 | 8 | one unit each for the two output caps and the two sense caps per integrator |
+| integrator caps | 0 | 36 | Cs1 4 units, Ci1 8 units, Cs2 2 units, Ci2 4 units, per side |
+| clock generator | 46 | 4 | cross-coupled NOR pair, two delay cells per phase, drivers for P1, P1D, P2, P2D and complements |
+| comparator and latch | 19 | 0 | StrongARM with four reset devices, NAND set-reset latch |
+| DAC select | 12 | 0 | NAND and inverter for each of SELP and SELN |
+| output register | 18 | 0 | transmission-gate master-slave flip-flop |
+| total | 187 | 48 | 101 nmos and 86 pmos |
+
+The unit cap is a 9.5 um square cap_cmim of about 137 fF, so Cs1 is 0.55 pF, Ci1 1.1 pF, Cs2 0.275 pF and Ci2 0.55 pF. ngspice sees each cap_cmim as a 55 mOhm resistor and a capacitor, so with the 11 bench elements the circuit has 294 elements and 1467 equations. Switches are 1 um nmos at 0.45 um and 2 um pmos at 0.4 um.
+
+The testbench `bench.cir` holds only ideal sources: VDD at 3.3 V, VREFP 2.0 V, VREFN 1.0 V, VCM 1.5 V, a 1.024 MHz clock with 1 ns edges, a 1 uA current into each VBN pin, and a 1.25 kHz sine at -6 dBFS (0.25 V on each input, 0.5 V differential peak against the 1 V reference span). The summing nodes, the outputs, the CMC pins and the two latches are started by `.ic`, because they have no DC path or would otherwise sit on a metastable balance.
+
+Measured early in case `base`, the phase edges and gaps are:
+
+| quantity | value |
+|---|---|
+| P1 rise, 10 to 90 % | 0.69 ns |
+| P1 fall, 90 to 10 % | 0.94 ns |
+| P1 off to P1D off | 5.4 ns |
+| P1D off to P2 on | 3.7 ns |
+| P2 on to P2D on | 3.4 ns |
+
+## How far it was checked
+
+Case `euler` ran all 100 clocks and case `base` ran 46 before it stopped (see below). Over those clocks the stand-in modulates as it should:
+
+| check | `base`, 46 clocks | `euler`, 100 clocks |
+|---|---|---|
+| toggles of the bit, sampled mid phase 2 | 21 | 57 |
+| ones | 25 | 59 |
+| DOUT against the latched bit | equal in every clock | equal in every clock |
+| int1 differential output, end of phase 1 | -0.94 to 1.14 V | -0.52 to 1.11 V |
+| int2 differential output, end of phase 1 | -0.93 to 0.81 V | -0.53 to 0.80 V |
+| single-ended outputs of both integrators | 0.92 to 2.06 V | 0.94 to 2.05 V |
+| output common mode after clock 10 | 1.486 to 1.490 V | 1.493 to 1.494 V |
+| CMC at the end | 0.84 V | 0.845 V |
+| 20-clock bit density against (VINP - VINN) / 1 V | within 0.15 | within 0.13 |
+
+The first 100 bits of `euler` are `0110011010011010101010110011010110011010110011100111001110011100111001111001101101101011101011100111`, their density rising with the input as the sine climbs. Note that these are behavioural checks only. No spectrum or SNDR was taken, and 100 clocks say nothing about in-band noise.
+
+## Cost at the base settings
+
+Case `base` is the deck a designer would write first, with `.tran 1n` and no tmax, so ngspice caps the step at 1 ns. It uses the Sparse solver (ngspice's default) and `rshunt=1e11`. The operating point alone (case `operating_point`) takes 3.3 s and is taken off the per-clock figures.
+
+| figure, case `base` | value |
+|---|---|
+| clocks simulated | 46 |
+| total analysis time (rusage) | 163.8 s |
+| time per clock | 3.49 s |
+| timepoints per clock | 1072 (1039 accepted, median) |
+| Newton iterations per clock | 5815 |
+| Newton iterations per timepoint | 5.4 |
+| rejected timepoints | 1451 in 46 clocks |
+| device evaluation (matrix load) | 85 % of the analysis time |
+| time per Newton iteration | 0.60 ms |
+
+Against the rough ~50-MOSFET modulator measured earlier (0.16 s, 125 timepoints and 490 iterations per clock, 87 % in device evaluation), the stand-in has 3.7 times the MOSFETs and costs 1.8 times as much per Newton iteration. Most of the difference lies in the number of iterations per clock, twelve times as many. At `.tran 1n` the 1 ns step cap alone forces about 1000 points per clock.
+
+## Estimate for a 4096-clock run
+
+| settings | s per clock | 4096 clocks | against 12 min |
+|---|---|---|---|
+| `base` | 3.49 | 238 min | 20 times over |
+| `tmax_20n` | 1.71 | 117 min | 10 times over |
+| `euler`, the only run that finished 100 clocks | 7.52 | 514 min | 43 times over |
+| bound: 151 points per clock at 5.4 iterations each and 0.60 ms per iteration | 0.49 | 33 min | 2.8 times over |
+
+The first three lines are measured, the first two over the clocks they reached. The last is arithmetic on measured figures. It takes the points per clock that the edges alone demand with a 20 ns step cap (case `tmax_20n`), the iterations per point of the 1 ns run and the per-iteration cost of case `base`. Even that optimistic case is almost three times over budget. The budget allows about 290 Newton iterations per clock at 0.60 ms each, which is roughly 55 timepoints at the base convergence rate.
+
+## Levers
+
+The time per iteration moved between 0.60 and 1.20 ms from run to run with the load on the shared machine, so compare the cases by their points and iterations per clock. The seconds are as measured. All cases ran at tt, 27 C and 3.3 V with `rshunt=1e11`, and all but `euler` stopped before 100 clocks.
+
+| case | change from `base` | clocks reached | points per clock (median) | iterations per clock | iterations per point | s per clock |
+|---|---|---|---|---|---|---|
+| `base` | none | 46 | 1039 | 5815 | 5.4 | 3.49 |
+| `tmax_5n` | tmax 5 ns | 6 | 282 | 3191 | 10.0 | 2.82 |
+| `tmax_20n` | tmax 20 ns | 17.5 | 151 | 2080 | 11.0 | 1.71 |
+| `tmax_100n` | tmax 100 ns | 3 | 122 | 2327 | 15.0 | 2.41 |
+| `edge_5n` | clock edges 5 ns | 9 | 1034 | 6014 | 5.6 | 4.82 |
+| `edge_20n` | clock edges 20 ns | 3 | 1039 | 6698 | 6.2 | 5.03 |
+| `drive_0p5u` | phase drivers 0.5 um instead of 2 um | 15 | 1029 | 6138 | 5.8 | 5.13 |
+| `drive_8u` | phase drivers 8 um | 0 | | | | operating point failed |
+| `tmax_20n_edge_5n` | tmax 20 ns, clock edges 5 ns | 7.5 | 162 | 2332 | 11.6 | 1.44 |
+| `tmax_20n_edge_20n` | tmax 20 ns, clock edges 20 ns | 2.5 | 158 | 2755 | 16.2 | 2.11 |
+| `tmax_20n_drive_0p5u` | tmax 20 ns, phase drivers 0.5 um | 9.5 | 152 | 2174 | 11.7 | 3.11 |
+| `klu` | KLU instead of Sparse | 6 | 1039 | 6116 | 5.7 | 4.14 |
+| `gear` | method gear | 13.5 | 1110 | 7215 | 6.1 | 5.68 |
+| `reltol_3m` | reltol 3e-3 | 22.5 | 991 | 5134 | 5.2 | 4.10 |
+| `trtol_20` | trtol 20 | 23 | 996 | 5409 | 5.4 | 3.99 |
+| `euler` | maxord 1 (backward Euler) | 100 | 1668 | 6260 | 2.9 | 7.52 |
+| `euler_tmax_2n` | maxord 1, tmax 2 ns | 89 | 1212 | 10764 | 6.3 | 6.19 |
+| `euler_tmax_5n` | maxord 1, tmax 5 ns | 7.5 | 934 | 9883 | 6.9 | 6.26 |
+| `euler_tmax_20n` | maxord 1, tmax 20 ns | 13 | 828 | 9204 | 7.1 | 6.33 |
+| `euler_reltol_3m` | maxord 1, reltol 3e-3 | 5 | 1348 | 9450 | 6.1 | 5.63 |
+
+What each lever did:
+
+- The maximum time step is the only lever with a large effect. Going from 1 ns to 20 ns cuts the points per clock from about 1040 to about 150, but Newton then needs 11 iterations per point instead of 5.4, so the iterations per clock fall only by a factor of 2.8. Beyond 20 ns the points no longer fall much (122 at 100 ns), because the edges and the settling after them set the step, and the iterations per point keep rising. Note that the larger steps change the answer. With tmax 20 ns the bitstream departs from the 1 ns run in the second clock and the integrator outputs reach 0.62 and 2.36 V, against 0.92 to 2.06 V at 1 ns. An SNDR run at 20 ns steps would first have to be checked against a 1 ns run.
+- The edge rate made no difference. With the 1 ns step cap the cap sets the points, and with a 20 ns cap slower clock edges (5 ns, 20 ns) or weaker phase drivers (P1 edges of 1.1 and 1.35 ns instead of 0.69 and 0.94 ns) gave the same 150 to 160 points per clock or slightly more. Every phase edge is followed by switch, OTA and comparator activity that needs its own small steps, and slower edges only spread that activity out.
+- Backward Euler (`maxord=1`) is the only setting that has run all 100 clocks. It is cheap per point (2.9 iterations) but needs 1668 accepted points per clock, rejects a quarter of its steps and costs twice the base time per clock. It is not a cure, though. With tmax 2, 5 or 20 ns, or with reltol 3e-3, it stopped at 89, 7.5, 13 and 5 clocks like the others. The two backward Euler runs at 1 and 2 ns agree bit for bit over 89 clocks, while the trapezoidal `base` run departs from them after 7 clocks. We have not found out which is closer to the circuit.
+- KLU gave the same points and iterations as Sparse and no clear speed-up at 1467 equations. Gear needed 7 % more points and 24 % more iterations. Loosening reltol to 3e-3 or trtol to 20 saved 7 to 12 % of the iterations, and trtol 20 also let the integrator outputs swing to 0.63 and 2.35 V within 23 clocks, a sign of lost accuracy.
+
+## The run stops before 100 clocks
+
+Every case except `euler` has ended with `Timestep too small` at a clock edge, after 3 to 46 clocks. The node ngspice names is always the first free node of the deck (VBN1 in the full deck). In the one-integrator deck `set ngdebug` shows that node as NaN, so a device evaluation has gone to NaN, and once that happens every retry at a smaller step fails as well. The PSP103 Verilog-A source in the kit has no `$limit`, so the Newton iterates of the OSDI transistors are not limited as ngspice's built-in models are, which we suspect is how the first NaN arises. We have not proven it.
+
+What we found while chasing it:
+
+| observation | deck |
+|---|---|
+| the OTA alone with ideal caps and stepped charge runs 60 clocks at tmax 20 ns, trap and gear | OTA bench, scratch |
+| at tmax 20 ns the comparator alone runs 60 clocks, the flip-flop alone 40 and the clock generator alone 20 | cell benches, scratch |
+| at tmax 20 ns clock generator, comparator, DAC select and flip-flop together stop at 13 clocks, and the same without the flip-flop runs 20 | digital part, scratch |
+| at tmax 20 ns one integrator with the clock generator and a bench bit stops at 5 clocks with gear and runs 20 with trap | `study/simulation_cost/nan_integrator.sp` |
+| 20 fF on every floating plate node moves the stop from 17.5 to 25.5 clocks at tmax 20 ns | full deck |
+| at tmax 20 ns rshunt of 1e9, 1e10 or 1e11, or trtol 1, still stops within 15 clocks | full deck |
+| at tmax 20 ns backward Euler (maxord 1) runs the digital part for 20 clocks, at six times the points | digital part, scratch |
+
+Without rshunt the Sparse solver cannot find the operating point (nodes isolated by off switches have no DC path), and with rshunt=1e12 it still cannot, so every case carries `rshunt=1e11`. At 100 GOhm on the 1.65 pF summing node the leak has a time constant of about 0.17 s, far longer than a 4 ms run.
+
+The one-integrator deck `study/simulation_cost/nan_integrator.sp` reproduces the NaN in about 9 s and is the place to start. Settling it comes before any SNDR bench is built on this deck, and it is open.
+
+## Running it
+
+```
+# from the project root
+python3 study/simulation_cost/run.py             # every case, three at a time, about half an hour
+python3 study/simulation_cost/run.py base gear   # named cases
+python3 study/simulation_cost/run.py --list      # the cases and their settings
+python3 study/simulation_cost/run.py --summary   # table from the runs on disk
+```
+
+Each case writes `case.sp`, `case.log`, `waves.txt` and `figures.json` into `build/study/simulation_cost/CASE/`, and the table of all cases goes to `build/study/simulation_cost/summary.md`. The script copies the kit's `.spiceinit` into each folder and sets `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1`, because the machine's `PDK` names another kit. Run `operating_point` before the others, or together with them, since its time is taken off every per-clock figure.
