@@ -5,6 +5,7 @@ DESIGN := design/dsm2.toml
 BUILD := build
 
 TABLES := $(BUILD)/gmid/sg13_hv_nmos.npz $(BUILD)/gmid/sg13_hv_pmos.npz
+MODEL := $(BUILD)/model/dsm2.json
 SIZING := $(BUILD)/sizing/ota.json
 NETLISTS := $(BUILD)/netlist/ota.spice
 BENCHES := $(BUILD)/benches/ota_ac.sp
@@ -12,9 +13,9 @@ GDS := $(BUILD)/gds/ota.gds
 
 SOURCES = $(shell find meshsizer -name '*.py' -o -name '*.j2')
 
-.PHONY: all tables slice pygmid charts size netlist gds crosssim signoff signoff-full test clean
+.PHONY: all tables slice pygmid charts model model-plot size netlist gds crosssim signoff signoff-full test clean
 
-all: gds netlist
+all: model gds netlist
 
 tables: $(TABLES)
 size: $(SIZING)
@@ -35,6 +36,15 @@ pygmid: $(TABLES)
 # needs the plot extra (matplotlib)
 charts: $(TABLES)
 	$(PYTHON) -m meshsizer.gmid.charts $(BUILD)/gmid doc/gmid
+
+model: $(MODEL)
+
+$(MODEL): $(DESIGN) $(wildcard meshsizer/dsm/*.py)
+	$(PYTHON) -m meshsizer.dsm.scaling $(DESIGN) $@
+
+# needs the plot extra (matplotlib)
+model-plot: $(MODEL)
+	$(PYTHON) -m meshsizer.dsm.plot $(MODEL) doc/model/spectrum.png
 
 $(SIZING): $(DESIGN) $(TABLES) meshsizer/size/ota.py
 	$(PYTHON) -m meshsizer.size.ota $(DESIGN) $(BUILD)/gmid $@

@@ -130,3 +130,52 @@ before it was entered.
        measured step is smaller.
      - ``tests/test_size_ota.py`` (the step is 1.0 V and a smaller step asks for less tail); the
        settle bench is not built yet, rule kept in ``doc/testbenches.md``
+
+Change of the integrator coefficients
+-------------------------------------
+
+The behavioural model showed that the plan's first coefficient of 0.5 with shared sampling and
+DAC capacitors drives int1 beyond the OTA's output range. The proposed change (a1 = 0.25,
+b1 = 1, a2 = 0.25, and int2 with its own DAC capacitor at b2 = 2 a1) was reviewed by a reviewer
+who had only the specification, the plan and the change. The scaling itself held: the NTF, the
+STF and the bitstream are unchanged. The review found the cases below, and the change was then
+fixed to a1 = 1/6, a2 = 1/8, b2 = 1/3 (``doc/model.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The change also proposed a smaller OTA1 tail, because int1's output step halves. But the
+       OTA must still take the charge of Cs1 (held at 0.55 pF by kT/C) at its input, so the slewing
+       barely shrinks. In a half-circuit run with a tanh OTA at the slow bias, the tail needed
+       went from 3.78 to 3.61 µA, and a tail cut in proportion to the step settled in 893 ns
+       against 488 ns.
+     - high
+     - The tail is not cut. The OTA sizing keeps the plan's 1.0 V step until it models the
+       settling from the charge at the OTA input.
+     - the OTA sizing in ``design/dsm2.toml`` (``int1.coefficient = 0.5``); the cross-simulation's
+       settling row and ``settling`` are not built yet
+   * - C2
+     - The OTA's output range was taken as ±1.2 V differential, but 3.0 V less 0.5 V for each of
+       four stacked devices leaves ±0.5 V per output. The swings were also taken at one input
+       bin. Over nine bins and three phases at -0.5 dBFS int2 reached 1.07 V at 8192 clocks and
+       1.31 V at 16384 clocks, against 0.89 V claimed.
+     - low
+     - The range is ±0.9 V differential from the OTA's sized headroom, with 15 % margin. The
+       swings are taken over six bins and three phases of a 16384-clock record in the 2 dB under
+       the stable level. This gives a1 = 1/6 and a2 = 1/8.
+     - ``tests/test_dsm_scaling.py`` (the design targets scale to these coefficients, and a swing
+       just past the range is rejected)
+   * - C3
+     - A settle bench that applies a full-scale DC input measures almost no step, because the bit
+       stays at +1 after the first clock. int2's step is not "a times twice the reference span".
+     - low
+     - The settle bench applies the largest stable DC input, holds phase 2 on the first clock
+       whose bit is -1, prints each integrator's measured step and fails when int1's is short.
+     - not built yet, rule kept in ``doc/testbenches.md``

@@ -1,0 +1,179 @@
+"""Integrator coefficients that keep both swings inside the OTA's output range up to overload."""
+
+import argparse
+import json
+from pathlib import Path
+
+import numpy as np
+
+from meshsizer import spec
+from meshsizer.dsm import fft, model
+
+MODEL_KEYS = ("clocks", "warmup", "signal_bin", "amplitude_step_db", "lowest_dbfs", "dither_rms",
+              "overload_drop_db", "output_range_v", "swing_margin", "swing_clocks", "swing_bins", "swing_phases",
+              "swing_span_db", "a1", "a2", "seed")
+
+
+class ScalingError(RuntimeError):
+    pass
+
+
+def read_targets(path):
+    try:
+        targets = spec.load(path)
+    except spec.SpecError as error:
+        raise ScalingError(str(error)) from None
+    settings = targets.get("model")
+    if not isinstance(settings, dict):
+        raise ScalingError(f"design targets {path} have no [model] table")
+    for key in MODEL_KEYS:
+        if key not in settings:
+            raise ScalingError(f"design targets {path} have no model.{key}")
+    return targets
+
+
+def loop_for(a1, a2, targets):
+    settings = targets["model"]
+    reference = targets["references"]["vrefp"] - targets["references"]["vrefn"]
+    return model.Loop(a1=a1, b1=1.0, a2=a2, b2=2 * a1, reference=reference,
+                      noise_rms=settings["dither_rms"], seed=settings["seed"])
+
+
+def sweep(loop, targets):
+    """SQNR and peak integrator swings against the input amplitude, from the lowest level up to full scale."""
+    settings = targets["model"]
+    clocks, warmup, signal_bin = settings["clocks"], settings["warmup"], settings["signal_bin"]
+    clock_hz, band_hz = targets["clock"]["frequency_hz"], targets["clock"]["band_hz"]
+    levels = np.arange(settings["lowest_dbfs"], settings["amplitude_step_db"] / 2, settings["amplitude_step_db"])
+    rows = []
+    n = np.arange(-warmup, clocks)
+    for level in levels:
+        amplitude = loop.reference * 10 ** (level / 20)
+        u = amplitude * np.sin(2 * np.pi * signal_bin * n / clocks)
+        bits, states = model.second_order(u, loop, states=True)
+        figures = fft.sndr(bits[warmup:], signal_bin, band_hz, clock_hz)
+        rows.append({
+            "dbfs": float(level),
+            "sqnr_db": figures["sndr_db"],
+            "v1_peak": float(np.abs(states[:, 0]).max()),
+            "v2_peak": float(np.abs(states[:, 1]).max()),
+        })
+    return rows
+
+
+def swings(loop, targets, stable_dbfs):
+    """Peak integrator swings over several input bins and phases, at the levels just under the stable one."""
+    settings = targets["model"]
+    clocks, warmup = settings["swing_clocks"], settings["warmup"]
+    levels = np.arange(stable_dbfs - settings["swing_span_db"], stable_dbfs + 1e-9, settings["amplitude_step_db"])
+    n = np.arange(-warmup, clocks)
+    rows = []
+    for level in levels:
+        amplitude = loop.reference * 10 ** (level / 20)
+        for signal_bin in settings["swing_bins"]:
+            fft.check_bin(signal_bin, clocks)
+            for phase in range(settings["swing_phases"]):
+                u = amplitude * np.sin(2 * np.pi * (signal_bin * n / clocks + phase / settings["swing_phases"]))
+                _, states = model.second_order(u, loop, states=True)
+                rows.append({
+                    "dbfs": float(level),
+                    "bin": signal_bin,
+                    "phase": phase,
+                    "v1_peak": float(np.abs(states[:, 0]).max()),
+                    "v2_peak": float(np.abs(states[:, 1]).max()),
+                })
+    return rows
+
+
+def stable_limit(rows, drop_db):
+    """The highest level before the SQNR first falls more than drop_db under the best one below it.
+
+    The SQNR of a 1-bit loop is tonal and moves by up to about 6 dB between neighbouring levels,
+    so the drop that marks overload must be larger than that.
+    """
+    best = -np.inf
+    stable = None
+    for row in rows:
+        if row["sqnr_db"] < best - drop_db:
+            break
+        best = max(best, row["sqnr_db"])
+        stable = row
+    if stable is None:
+        raise ScalingError("no level of the sweep is stable")
+    return stable["dbfs"]
+
+
+def check_swing(rows, stable_dbfs, allowed, which):
+    peak = max(row[which] for row in rows if row["dbfs"] <= stable_dbfs)
+    if peak > allowed:
+        raise ScalingError(f"{which} reaches {peak:.3f} V up to {stable_dbfs} dBFS, over the {allowed:.3f} V allowed")
+    return peak
+
+
+def choose(targets):
+    """The largest a1, then a2, whose swings fit, from one sweep of the unscaled loop.
+
+    With b2 = 2 a1 the states scale exactly as v1 = a1 w1 and v2 = a1 a2 w2, where w1 and w2 are
+    the states of the loop with a1 = a2 = 1, and the bitstream does not change. So the candidates
+    are judged from one sweep, and the chosen one is swept again to confirm it.
+    """
+    settings = targets["model"]
+    allowed = settings["output_range_v"] * (1 - settings["swing_margin"])
+    unscaled = loop_for(1.0, 1.0, targets)
+    stable = stable_limit(sweep(unscaled, targets), settings["overload_drop_db"])
+    cases = swings(unscaled, targets, stable)
+    w1 = max(row["v1_peak"] for row in cases)
+    w2 = max(row["v2_peak"] for row in cases)
+
+    rejected = []
+    for a1 in settings["a1"]:
+        for a2 in settings["a2"]:
+            if a1 * w1 > allowed:
+                rejected.append(f"a1 = {a1}, a2 = {a2}: int1 reaches {a1 * w1:.3f} V")
+                continue
+            if a1 * a2 * w2 > allowed:
+                rejected.append(f"a1 = {a1}, a2 = {a2}: int2 reaches {a1 * a2 * w2:.3f} V")
+                continue
+
+            loop = loop_for(a1, a2, targets)
+            levels = sweep(loop, targets)
+            if stable_limit(levels, settings["overload_drop_db"]) != stable:
+                raise ScalingError(f"a1 = {a1}, a2 = {a2} overloads at another level than the unscaled loop")
+            checked = swings(loop, targets, stable)
+            v1 = check_swing(checked, stable, allowed, "v1_peak")
+            v2 = check_swing(checked, stable, allowed, "v2_peak")
+            at_level = min(levels, key=lambda row: abs(row["dbfs"] + 6))
+            return {
+                "coefficients": {"a1": a1, "b1": 1.0, "a2": a2, "b2": 2 * a1},
+                "reference_v": loop.reference,
+                "stable_dbfs": stable,
+                "stable_amplitude_v": loop.reference * 10 ** (stable / 20),
+                "peak_swing_v": {"int1": v1, "int2": v2},
+                "allowed_swing_v": allowed,
+                "swing_at_minus_6_dbfs_v": {"int1": at_level["v1_peak"], "int2": at_level["v2_peak"]},
+                "sqnr_at_minus_6_dbfs_db": at_level["sqnr_db"],
+                "rejected": rejected,
+                "levels": levels,
+                "swing_cases": checked,
+            }
+    raise ScalingError("no candidate keeps both swings in range: " + "; ".join(rejected))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="scale the modulator's integrator coefficients")
+    parser.add_argument("design")
+    parser.add_argument("output")
+    args = parser.parse_args()
+    try:
+        result = choose(read_targets(args.design))
+    except ScalingError as error:
+        raise SystemExit(f"scaling: {error}")
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(json.dumps(result, indent=2) + "\n")
+    c = result["coefficients"]
+    print(f"a1 = {c['a1']}, a2 = {c['a2']}, b2 = {c['b2']:.4f}; stable to {result['stable_dbfs']} dBFS; "
+          f"peak swings {result['peak_swing_v']['int1']:.3f} and {result['peak_swing_v']['int2']:.3f} V")
+
+
+if __name__ == "__main__":
+    main()

@@ -25,11 +25,16 @@ switched-capacitor CMFB holds at DC.
 
 The rules below were settled before the benches exist.
 
-- `settle` sets the input, both integrator states and the registered bit so that each integrator
-  sees a full-scale input against feedback of the opposite sign (a 1.0 V differential step at
-  int1 with a coefficient of 0.5 and 1 V references). It holds the integrating phase long enough
-  to reach the final value, reports the worse integrator, and fails when the measured step is
-  smaller than the full-scale step.
+- `settle` gives each integrator its full-scale step and holds the integrating phase long enough
+  to reach the final value. For int1 the step is defined at the bottom plate of Cs1: the input at
+  full scale against feedback of the opposite sign, 2 V differential. A full-scale DC input
+  never makes that step, because the bit then stays at +1. So the bench applies the largest
+  stable DC input (0.944 V) and holds phase 2 on the first clock after warm-up whose registered
+  bit is -1, which the fixed seed makes the same clock every run. int2's step is the peak of
+  int1's output plus its own DAC step. The bench prints the output step it measured for each
+  integrator and the worse settling time, and it fails when int1's step is under
+  a1 (0.944 V + 1 V) less 2 %. The first move of int1's output at the start of phase 2 goes the
+  wrong way by about 1 V and must not be cut off by the measurement.
 - `sndr` runs warm-up plus 4096 clocks with the input at bin 3 (750 Hz), so harmonics 2 to 5 lie
   in the band and are counted. `sndr_long` runs 16384 clocks with the input at bin 11.
 - `power` averages the VDD current and the magnitudes of the VREFP, VREFN and VCM currents over
