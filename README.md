@@ -12,11 +12,13 @@ cell to the `signoff` command for DRC, LVS, extraction and the specification tab
 
 ## Status
 
-The integrator OTA is the first cell that is built. It is a fully differential folded cascode
-with a PMOS input pair and a common-mode control pin (`CMC`). The switched-capacitor CMFB that
-drives that pin belongs to the integrators, so the `ota_ac` testbench closes the common-mode loop
-with a source at the pin. Every row and part that is not met or not built yet is listed in
-`signoff/pending`.
+The gm/ID tables of both devices cover every corner, temperature and length (`doc/gmid.md`), and
+the behavioural model sets the integrator coefficients (`doc/model.md`). The integrator OTA is
+the first cell that is built. It is a fully differential folded cascode with a PMOS input pair
+and a common-mode control pin (`CMC`). The switched-capacitor CMFB that drives that pin belongs
+to the integrators, so the `ota_ac` testbench closes the common-mode loop with a source at the
+pin. Every row and part that is not met or not built yet is listed in `signoff/pending`, and the
+test cases that fail today are listed in `tests/misses.md`.
 
 | pin | direction | description |
 |---|---|---|
@@ -33,7 +35,7 @@ The project needs the machine's EDA tools on PATH: ngspice 45, Magic, Netgen, KL
 `pip install -e ".[test]"`.
 
 ```
-make        # the main job: gm/ID tables, sizing, netlists, testbenches and GDS
+make        # the main job: gm/ID tables, model, sizing, netlists, testbenches and GDS
 make test   # the tests (pytest) and the short sign-off, signoff run signoff/dsm2.toml
 ```
 
@@ -50,6 +52,7 @@ variable and this machine's environment names another kit.
 |---|---|
 | `design/dsm2.toml` | design targets and sizing choices |
 | `meshsizer/gmid/` | ngspice DC sweeps into `build/gmid/DEVICE.npz` and their lookup |
+| `meshsizer/dsm/` | behavioural model, ideal SNR, SNDR of a bitstream, coefficient scaling |
 | `meshsizer/size/` | sizing, written to `build/sizing/CELL.json` |
 | `meshsizer/netlist/` | jinja2 templates of the cells and testbenches |
 | `meshsizer/layout/` | unit devices, tiler, routes and one floorplan per cell |
