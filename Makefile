@@ -11,8 +11,6 @@ NETLISTS := $(BUILD)/netlist/ota.spice
 BENCHES := $(BUILD)/benches/ota_ac.sp
 GDS := $(BUILD)/gds/ota.gds
 
-SOURCES = $(shell find meshsizer -name '*.py' -o -name '*.j2')
-
 .PHONY: all tables slice pygmid charts model model-plot size netlist gds crosssim signoff signoff-full test clean
 
 all: model gds netlist

@@ -7,9 +7,7 @@ CLOCK, BAND = 1.024e6, 4e3
 
 
 def record(clocks, signal_bin, amplitude, loop, warmup=512):
-    n = np.arange(-warmup, clocks)
-    u = amplitude * np.sin(2 * np.pi * signal_bin * n / clocks)
-    return model.second_order(u, loop)[warmup:]
+    return model.second_order(model.tone(clocks, signal_bin, amplitude, warmup), loop)[warmup:]
 
 
 @pytest.mark.parametrize("loop", [model.Loop(), model.Loop(a1=0.25, a2=0.25, b2=0.5)])
@@ -182,8 +180,7 @@ def test_rectangular_window_moves_with_the_input_phase():
     for window in ("hann", "rectangular"):
         values = []
         for k in range(6):
-            n = np.arange(-512, 4096)
-            u = 0.5 * np.sin(2 * np.pi * 11 * n / 4096 + 2 * np.pi * k / 12)
+            u = model.tone(4096, 11, 0.5, 512, 2 * np.pi * k / 12)
             values.append(fft.sndr(model.second_order(u, model.Loop())[512:], 11, BAND, CLOCK, window=window)["sndr_db"])
         spread[window] = max(values) - min(values)
     assert spread["hann"] < 8

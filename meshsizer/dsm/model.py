@@ -7,7 +7,7 @@ than the two integrators. Signals are differential volts, and the DAC gives plus
 reference span VREFP - VREFN.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -29,7 +29,6 @@ class Loop:
     offset: float = 0.0        # comparator offset
     hysteresis: float = 0.0    # comparator hysteresis, full width
     seed: int = 7
-    extra: dict = field(default_factory=dict)
 
 
 def leak(coefficient, gain):
@@ -107,6 +106,7 @@ def linear_response(loop, u, e):
     return y
 
 
-def sine(clocks, cycles, amplitude, phase=0.0):
-    n = np.arange(clocks)
-    return amplitude * np.sin(2 * np.pi * cycles * n / clocks + phase)
+def tone(clocks, signal_bin, amplitude, warmup=0, phase=0.0):
+    """A coherent sine for a record of clocks samples, preceded by warmup samples of the same sine."""
+    n = np.arange(-warmup, clocks)
+    return amplitude * np.sin(2 * np.pi * signal_bin * n / clocks + phase)

@@ -20,8 +20,7 @@ def draw(model_path, output, clocks=16384, signal_bin=43, noise_rms=4e-4):
 
     coefficients = json.loads(Path(model_path).read_text())["coefficients"]
     loop = model.Loop(**coefficients, noise_rms=noise_rms)
-    n = np.arange(-512, clocks)
-    bits = model.second_order(0.5 * np.sin(2 * np.pi * signal_bin * n / clocks), loop)[512:]
+    bits = model.second_order(model.tone(clocks, signal_bin, 0.5, 512), loop)[512:]
     figures = fft.sndr(bits, signal_bin, BAND, CLOCK)
     power = fft.spectrum(bits)
     frequency = np.arange(len(power)) * CLOCK / clocks

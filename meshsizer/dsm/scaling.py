@@ -46,10 +46,9 @@ def sweep(loop, targets):
     clock_hz, band_hz = targets["clock"]["frequency_hz"], targets["clock"]["band_hz"]
     levels = np.arange(settings["lowest_dbfs"], settings["amplitude_step_db"] / 2, settings["amplitude_step_db"])
     rows = []
-    n = np.arange(-warmup, clocks)
     for level in levels:
         amplitude = loop.reference * 10 ** (level / 20)
-        u = amplitude * np.sin(2 * np.pi * signal_bin * n / clocks)
+        u = model.tone(clocks, signal_bin, amplitude, warmup)
         bits, states = model.second_order(u, loop, states=True)
         figures = fft.sndr(bits[warmup:], signal_bin, band_hz, clock_hz)
         rows.append({
@@ -66,14 +65,13 @@ def swings(loop, targets, stable_dbfs):
     settings = targets["model"]
     clocks, warmup = settings["swing_clocks"], settings["warmup"]
     levels = np.arange(stable_dbfs - settings["swing_span_db"], stable_dbfs + 1e-9, settings["amplitude_step_db"])
-    n = np.arange(-warmup, clocks)
     rows = []
     for level in levels:
         amplitude = loop.reference * 10 ** (level / 20)
         for signal_bin in settings["swing_bins"]:
             fft.check_bin(signal_bin, clocks)
             for phase in range(settings["swing_phases"]):
-                u = amplitude * np.sin(2 * np.pi * (signal_bin * n / clocks + phase / settings["swing_phases"]))
+                u = model.tone(clocks, signal_bin, amplitude, warmup, 2 * np.pi * phase / settings["swing_phases"])
                 _, states = model.second_order(u, loop, states=True)
                 rows.append({
                     "dbfs": float(level),

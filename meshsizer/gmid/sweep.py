@@ -4,14 +4,13 @@ import argparse
 import datetime
 import itertools
 import subprocess
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import jinja2
 import numpy as np
 
-from meshsizer import kit, ngspice
+from meshsizer import kit, ngspice, spec
 
 OPERATING_POINT = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdss")
 
@@ -34,11 +33,14 @@ class SweepError(RuntimeError):
 
 
 def read_plan(path):
-    with open(path, "rb") as handle:
-        targets = tomllib.load(handle)
+    try:
+        targets = spec.load(path)
+    except spec.SpecError as error:
+        raise SweepError(str(error)) from None
+    if "gmid" not in targets:
+        raise SweepError(f"{path} has no [gmid] table")
     plan = targets["gmid"]
     plan["kit"] = targets["kit"]["name"]
-    kit.kit_root(plan["kit"])
     for key in ("devices", "corners", "temperatures", "lengths_um", "vds", "vsb", "vgs_max", "vgs_step", "width_um", "fingers",
                 "noise_vgs_step", "noise_low_hz", "noise_high_hz"):
         if key not in plan:
