@@ -9,17 +9,48 @@ schematic netlist, which the project's own checks use.
 ## ota_ac
 
 The OTA is loaded with the int1 load (1.5 pF on each output) and biased with 1 µA into `VBN`.
-Both inputs sit at VCM with a differential AC source of 1 V. A behavioural source at `CMC` sets
-`CMC - VBN` equal to the output common mode minus VCM, which is what the integrator's
-switched-capacitor CMFB holds at DC.
+A differential AC source of 1 V, referred to VCM, drives the inputs. A behavioural source at
+`CMC` sets `CMC - VBN` equal to the output common mode minus VCM, which is what the
+integrator's switched-capacitor CMFB holds at DC.
+
+The differential loop is closed at DC by a servo that exists only in the testbench. An inductor
+of 1e12 H is placed from `OUTN` to `INP` and another from `OUTP` to `INN`, and the AC sources
+reach the inputs through 1 F capacitors. At DC the inductors put the OTA in unity-gain negative
+feedback, so its outputs settle at the balanced point. At 1 Hz an inductor is 6e12 ohm against
+0.16 ohm for a capacitor, so the loop is open where the gain is read. We need the servo because
+in open loop the input pair's offset times a gain near 90 dB drives the differential output into
+the rails under mismatch, and the gain would then be read at a saturated operating point. The
+gain is taken as `v(outp,outn)/v(inp,inn)` at the OTA's own input pins, so the coupling
+capacitors add no divider error.
+
+`gain_db` is printed only when the operating point is balanced, that is with `vout_cm` within
+50 mV of VCM and `vout_diff` within 50 mV of zero. Otherwise the deck echoes which check failed
+and prints `gain_open` alone. Because the servo holds the OTA at unity gain, `vout_diff` is close
+to the input-referred offset (a 2 mV offset in series with `INP` reads as 2 mV), so the limit is
+only reached by a gross offset or a servo that did not close.
 
 | figure | meaning |
 |---|---|
-| `gain_db` | differential gain at 1 Hz, printed only while `vout_cm` is within 50 mV of VCM |
+| `gain_db` | differential gain at 1 Hz, printed only at a balanced operating point |
+| `gain_open` | the same reading, printed in every case |
 | `ugf_hz` | unity-gain frequency of the open loop with its load |
 | `pm_deg` | phase margin at `ugf_hz`, open loop (the integrator's feedback factor of about 0.6 adds to it) |
 | `vout_cm` | output common mode at the operating point |
+| `vout_diff` | differential output at the operating point, in volts |
 | `idd_ua` | current from VDD, the bias current included |
+| `gm_input` | gm of the input device `XM1`, printed by the standalone deck only |
+
+The servo leaves `ugf_hz` and `pm_deg` as they were with the open-loop bench, within 0.03 % and
+0.002 degrees at each of the 45 corner, supply and temperature points of the `ota_gain` row.
+Under mismatch the gain no longer scatters. The figures below come from
+`signoff sim signoff/dsm2.toml ota_ac --samples 30` (tt, extracted OTA), run on 2026-12-23, and
+every one of the 30 samples printed `gain_db`. The open-loop bench had read 38.8 to 69.5 dB
+with the same command.
+
+| figure | min | max | sigma |
+|---|---|---|---|
+| `gain_db` | 91.78 dB | 92.07 dB | 0.073 dB |
+| `vout_diff` | -2.50 mV | 2.79 mV | 1.36 mV |
 
 ## Planned benches
 
