@@ -1,6 +1,8 @@
 """Paths and simulator set-up of the process kit."""
 
+import math
 import os
+import re
 from pathlib import Path
 
 KITS = ("ihp-sg13g2",)
@@ -59,3 +61,42 @@ def environment(name="ihp-sg13g2"):
 def klayout_paths(name="ihp-sg13g2"):
     python = kit_root(name) / "libs.tech" / "klayout" / "python"
     return [python, python / "pycell4klayout-api" / "source" / "python"]
+
+
+def mim_density(cap="typ", name="ihp-sg13g2"):
+    """Area capacitance of cap_cmim in F/um^2 at a passive corner, read from the kit's corner library.
+
+    The model takes its length and width in um, so cap_carea is already per um^2.
+    """
+    if cap not in ("typ", "bcs", "wcs"):
+        raise KitError(f"unknown passive corner '{cap}': expected typ, bcs or wcs")
+    path = model_dir(name) / "cornerCAP.lib"
+    section = None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].upper() == ".LIB":
+            section = words[1]
+        match = re.match(r"\s*\.param\s+cap_carea\s*=\s*(\S+)", line, re.I)
+        if match and section == f"cap_{cap}":
+            factors = match.group(1).split("*")
+            try:
+                value = math.prod(float(factor) for factor in factors)
+            except ValueError:
+                raise KitError(f"{path}: cannot read cap_carea '{match.group(1)}' of cap_{cap}") from None
+            return value
+    raise KitError(f"{path} has no cap_carea in section cap_{cap}")
+
+
+def mim_perimeter(name="ihp-sg13g2"):
+    """Edge capacitance of cap_cmim in F/um, the CJSW of its model card."""
+    path = model_dir(name) / "capacitors_mod.lib"
+    match = re.search(r"\.model\s+cmim_core\s+C\s*\(([^)]*)\)", path.read_text(), re.I)
+    edge = re.search(r"CJSW\s*=\s*([-+0-9.eE]+)", match.group(1), re.I) if match else None
+    if edge is None:
+        raise KitError(f"{path} has no cmim_core model with a CJSW")
+    return float(edge.group(1))
+
+
+def mim_capacitance(side_um, cap="typ", name="ihp-sg13g2"):
+    """Capacitance of a square cap_cmim of the given side."""
+    return mim_density(cap, name) * side_um**2 + mim_perimeter(name) * 4 * side_um

@@ -41,3 +41,20 @@ def load(path):
         "half_period_s": 0.5 / clock["frequency_hz"],
     }
     return targets
+
+
+def limits(path):
+    """Corners and rows of the locked specification, keyed by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"specification {path} is missing")
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"specification {path} is not valid TOML: {error}") from None
+    corners = {corner["name"]: corner for corner in table.get("corner", []) if "name" in corner}
+    rows = {row["name"]: row for row in table.get("spec", []) if "name" in row}
+    if not corners or not rows:
+        raise SpecError(f"specification {path} has no [[corner]] or no [[spec]] rows")
+    return {"corners": corners, "rows": rows}

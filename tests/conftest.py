@@ -32,3 +32,13 @@ def sizing(sizing_path):
 @pytest.fixture(scope="session")
 def netlist_path():
     return built("netlist/ota.spice")
+
+
+@pytest.fixture(scope="session")
+def capacitors_path():
+    return built("sizing/capacitors.json")
+
+
+@pytest.fixture(scope="session")
+def capacitors(capacitors_path):
+    return json.loads(capacitors_path.read_text())

@@ -3,9 +3,10 @@
 import argparse
 import json
 import math
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from meshsizer import kit, ngspice
+from meshsizer import kit, ngspice, spec
 from meshsizer.netlist import render
 
 RATIO_LIMIT = 0.3
@@ -58,20 +59,96 @@ def check_ota(sizing_path, netlist_path, run_folder):
     return rows_for_ota(sizing, figures)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="hold the OTA sizing against ngspice")
-    parser.add_argument("sizing")
-    parser.add_argument("netlist")
-    parser.add_argument("report")
-    parser.add_argument("--runs", default="build/runs/crosssim")
-    args = parser.parse_args()
-    rows = check_ota(args.sizing, args.netlist, args.runs)
-    Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.report).write_text(json.dumps({"cell": "ota", "rows": rows}, indent=2) + "\n")
+def read_capacitors(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CrossSimError(f"capacitor sizing {path} is missing: run 'make size' first")
+    try:
+        sizing = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CrossSimError(f"capacitor sizing {path} is not valid JSON: {error}") from None
+    predicted = sizing.get("predicted") if isinstance(sizing, dict) else None
+    if not isinstance(predicted, dict) or not predicted.get("pedestals") or "ktc" not in predicted:
+        raise CrossSimError(f"capacitor sizing {path} holds no predicted pedestals and kT/C")
+    return sizing
+
+
+def simulate_pedestal(job):
+    row, source, kit_models, folder = job
+    deck = Path(folder) / "switch_pedestal.sp"
+    render.deck(
+        "switch_pedestal", source, deck, row=row, models=kit.mos_lib(row["corner"]), model=kit_models[row["device"]],
+        open_s=20e-9, edge_s=0.1e-9, release_s=10e-9, stop_s=40e-9,
+    )
+    figures = ngspice.figures(ngspice.run(deck.read_text(), folder, name="switch_pedestal"))
+    return figures.get("pedestal_v")
+
+
+def simulate_ktc(ktc, source, design, folder):
+    deck = Path(folder) / "switch_ktc.sp"
+    switches = design["switches"]
+    render.deck(
+        "switch_ktc", source, deck, ktc=ktc, models=kit.mos_lib("tt"), vdd=design["supply"]["vdd_typ"],
+        nmos=design["kit"]["nmos"], pmos=design["kit"]["pmos"],
+        nmos_length_um=switches["nmos_length_um"], pmos_length_um=switches["pmos_length_um"],
+    )
+    return ngspice.figures(ngspice.run(deck.read_text(), folder, name="switch_ktc")).get("sampled_v2")
+
+
+def check_switches(capacitors_path, design_path, run_folder, workers=None):
+    """Pedestal of every sized switch device and kT/C of int1's sampling path against ngspice at tt."""
+    sizing = read_capacitors(capacitors_path)
+    try:
+        design = spec.load(design_path)
+    except spec.SpecError as error:
+        raise CrossSimError(str(error)) from None
+    models = {"nmos": design["kit"]["nmos"], "pmos": design["kit"]["pmos"]}
+    pedestals = sizing["predicted"]["pedestals"]
+    jobs = [(row, capacitors_path, models, Path(run_folder) / f"pedestal_{row['switch']}_{row['device']}") for row in pedestals]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        simulated = list(pool.map(simulate_pedestal, jobs))
+
+    rows = []
+    for row, value in zip(pedestals, simulated):
+        # an nmos leaves electrons and a pmos holes, so the simulated step is compared by size
+        rows.append(compare(f"pedestal_v {row['switch']} {row['device']}", row["predicted_v"], None if value is None else abs(value)))
+    ktc = sizing["predicted"]["ktc"]
+    rows.append(compare("ktc_v2 int1", ktc["predicted_v2"], simulate_ktc(ktc, capacitors_path, design, Path(run_folder) / "ktc")))
+    return rows
+
+
+def report(cell, rows, path):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps({"cell": cell, "rows": rows}, indent=2) + "\n")
     for row in rows:
         verdict = "pass" if row["pass"] else "FAIL"
-        print(f"crosssim ota {row['figure']}: predicted {row['predicted']:.4g}, simulated {row['simulated']}, {verdict}")
-    if not all(row["pass"] for row in rows):
+        print(f"crosssim {cell} {row['figure']}: predicted {row['predicted']:.4g}, simulated {row['simulated']}, {verdict}")
+    return all(row["pass"] for row in rows)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="hold the sizing against ngspice")
+    commands = parser.add_subparsers(dest="command", required=True)
+    ota = commands.add_parser("ota", help="gm, UGF and gain of the OTA")
+    ota.add_argument("sizing")
+    ota.add_argument("netlist")
+    ota.add_argument("report")
+    ota.add_argument("--runs", default="build/runs/crosssim/ota")
+    switches = commands.add_parser("switches", help="charge pedestal and kT/C of the sized switches")
+    switches.add_argument("capacitors")
+    switches.add_argument("design")
+    switches.add_argument("report")
+    switches.add_argument("--runs", default="build/runs/crosssim/switches")
+    args = parser.parse_args()
+    try:
+        if args.command == "ota":
+            passed = report("ota", check_ota(args.sizing, args.netlist, args.runs), args.report)
+        else:
+            passed = report("switches", check_switches(args.capacitors, args.design, args.runs), args.report)
+    except (CrossSimError, ngspice.SimulationError, render.NetlistError, kit.KitError) as error:
+        print(f"crosssim: {error}")
+        raise SystemExit("crosssim: FAIL")
+    if not passed:
         raise SystemExit("crosssim: FAIL")
 
 

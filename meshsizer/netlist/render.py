@@ -43,6 +43,14 @@ def bench(name, sizing_path, output, **values):
     return output
 
 
+def deck(name, source, output, **values):
+    """A testbench from its template alone, for benches that take their values from another sizing file."""
+    text = environment().get_template(f"{name}.sp.j2").render(source=str(source), **values)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text(text)
+    return output
+
+
 def main():
     parser = argparse.ArgumentParser(description="write a cell netlist or a testbench")
     parser.add_argument("sizing")

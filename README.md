@@ -17,8 +17,14 @@ the behavioural model sets the integrator coefficients (`doc/model.md`). The int
 the first cell that is built. It is a fully differential folded cascode with a PMOS input pair
 and a common-mode control pin (`CMC`). The switched-capacitor CMFB that drives that pin belongs
 to the integrators, so the `ota_ac` testbench closes the common-mode loop with a source at the
-pin. Every row and part that is not met or not built yet is listed in `signoff/pending`, and the
-test cases that fail today are listed in `tests/misses.md`.
+pin, and its differential loop with a servo that is open at the measurement frequency.
+
+The switched capacitors and their switches are sized from a noise budget and the charge
+injection of the kit's switches (`doc/sizing.md`). Cs1 is 561 fF, four units of a 140 fF
+cap_cmim, and the budget predicts 81.0 dB at -6 dBFS at the typical corner (`make size` of
+2026-12-23). Every row and part
+that is not met or not built yet is listed in `signoff/pending`, and the test cases that fail
+today are listed in `tests/misses.md`.
 
 | pin | direction | description |
 |---|---|---|
@@ -31,8 +37,9 @@ test cases that fail today are listed in `tests/misses.md`.
 ## Set-up
 
 The project needs the machine's EDA tools on PATH: ngspice 45, Magic, Netgen, KLayout and the
-`signoff` command, with the IHP SG13G2 kit under `$PDK_ROOT`. Python packages install with
-`pip install -e ".[test]"`.
+`signoff` command, with the IHP SG13G2 kit under `$PDK_ROOT`. The first `make` installs the
+Python packages with `pip install -e ".[test]"`, and `make install` does it again after a change
+of `pyproject.toml`.
 
 ```
 make        # the main job: gm/ID tables, model, sizing, netlists, testbenches and GDS
@@ -53,10 +60,10 @@ variable and this machine's environment names another kit.
 | `design/dsm2.toml` | design targets and sizing choices |
 | `meshsizer/gmid/` | ngspice DC sweeps into `build/gmid/DEVICE.npz` and their lookup |
 | `meshsizer/dsm/` | behavioural model, ideal SNR, SNDR of a bitstream, coefficient scaling |
-| `meshsizer/size/` | sizing, written to `build/sizing/CELL.json` |
+| `meshsizer/size/` | sizing of the OTA, the noise budget, the capacitors and switches, written to `build/sizing/` |
 | `meshsizer/netlist/` | jinja2 templates of the cells and testbenches |
 | `meshsizer/layout/` | unit devices, tiler, routes and one floorplan per cell |
-| `meshsizer/check/` | the project's own checks, such as the cross-simulation |
+| `meshsizer/check/` | the project's own checks, such as the cross-simulation (`make crosssim`) |
 | `signoff/` | the locked specification, the sign-off configurations and the pending list |
 | `tests/` | pytest tests, `cases/` for inputs the project writes and `faults/` for planted bugs |
 | `study/` | one-off studies, such as the simulation-cost probe |
