@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 The plan of dsm2 was reviewed before any design work by reviewers who had only the requirements
-and the plan. Each finding below is a failing case they worked through, with the fix that went
-into the plan and the test or run that covers it now. "Not built yet" means the part that carries
-the fix does not exist yet, and its row stands in ``signoff/pending``.
+and the plan, and again after each change of its architecture. Each finding below is a failing
+case they worked through, with the fix that went into the plan and the test or run that covers it
+now. "Not built yet" means the part that carries the fix does not exist yet, and its row stands
+in ``signoff/pending``.
 
 First review
 ------------
@@ -26,15 +27,19 @@ First review
      - The OTA takes its common-mode control at a pin (``CMC``). The CMFB sits in int1 and int2,
        and ``ota_ac`` closes the loop with a source at the pin. The bench prints ``vout_cm`` and
        withholds ``gain_db`` when the output common mode is more than 50 mV off VCM.
-     - ``tests/test_ota_ac_bench.py`` (operating point within 50 mV of VCM, and no gain figure
-       when the loop's reference is moved by 60 mV); the ``ota_ac`` bench in ``signoff run``
+     - ``tests/test_ota_ac_bench.py`` (operating point within 50 mV of VCM, no gain figure
+       when the loop's reference is moved by 60 mV or the differential output is 55 mV off, the
+       same gain with a 2 mV input offset under the bench's DC servo); the ``ota_ac`` bench in
+       ``signoff run``
    * - R2
      - SNDR of a 4096-clock model record at -6 dBFS with a rectangular window, over 40 input
        phases, spreads from 42.2 to 79.3 dB. A constant bitstream divides 0 by 0 and crashes.
      - high
      - Hann window, signal power from the input bin and its two neighbours, a prime input bin from
        3 to 13, bins 0 and 1 left out, powers floored.
-     - not built yet (``dsm/fft.py`` and its tests)
+     - ``tests/test_dsm_model.py`` (4096 and 16384 clocks agree within 3 dB, the rectangular
+       window moves with the input phase, a constant bitstream gives a finite low SNDR, bad
+       records fail)
    * - R3
      - One extracted 4096-clock SNDR run of a 150-device modulator takes about 35 min, so the CI
        path is 2T on 8 cores and 5T on 2 cores, and each run overruns signoff's 30-minute default.
@@ -43,14 +48,16 @@ First review
        iterations per clock become sizing targets. CI runs sndr_corners at ss and ff only, and the
        SNDR benches set ``minutes``. Fewer clocks are never a remedy.
      - the stand-in timing in ``doc/simulation_cost.md``; the elapsed time that ``.ci/run``
-       prints
+       prints; the SNDR run's cost is not built yet (the modulator transient)
    * - R4
      - The charge_split patch leaves Cs at its kT/C floor, so the sizing output and every
        cross-simulation figure stay the same and the fault is not caught.
      - high
      - The cross-simulation gains a charge-injection row: the predicted pedestal against a
        transient of the sized switch opening between equal capacitors with a fast edge.
-     - not built yet (charge-injection row and the charge_split fault)
+     - the pedestal rows of ``make crosssim`` (``meshsizer/check/crosssim.py``), with
+       ``tests/test_crosssim_switches.py`` (the design passes, the patched copy fails); the
+       ``charge_split`` fault in ``signoff/cells.toml``
    * - R5
      - The OTA input pair at a tenth of its width loses only about 7 dB of gm at fixed current, so
        a folded cascode with 84 dB keeps about 77 dB and ``ota_gain`` cannot fail.
@@ -65,7 +72,7 @@ First review
      - medium
      - A separate ``sndr_long`` bench run with ``signoff sim ... --at clocks=16384``. The post
        script fails unless it read exactly the clocks that were asked for.
-     - not built yet
+     - not built yet (the ``sndr_long`` bench)
    * - R7
      - ff transistors with high rppd and high MIM at 3.0 V give the least slew current into the
        most load, and no configuration ran that case. The crossings were missing.
@@ -73,33 +80,37 @@ First review
      - ss pairs with low R and C, ff with high R and C. ``make crossings`` runs each cell's
        shortest bench at the crossings, and a failing one becomes a project corner or a pending
        row.
-     - not built yet (``make crossings``)
+     - the corner table of ``signoff/dsm2.limits.toml``, which the noise budget reads
+       (``tests/test_size_ota_noise.py``); ``make crossings`` is not built yet
    * - R8
      - The settle bench at ss, 3.0 V and -40 °C. The bias gives 0.74 of its typical current, so a
        5.2 µA tail slews 0.75 V for 178 ns and settles for 331 ns, 508 ns in all.
      - medium
      - The OTA1 tail is sized from slewing at the slow bias.
      - ``tests/test_size_ota.py`` (tail from slewing and settling against a hand calculation);
-       ``settling`` is not built yet
+       ``settling`` is not built yet, and the slow-bias ratio is replaced by S1 below
    * - R9
      - At tt and -6 dBFS, 8 µm × 1 µm input devices put 8.6e-10 V² of flicker noise in band,
        more than kT/C. White noise stepped once a clock misses 1/f entirely.
      - medium
      - The sizing gives the input pair at least 50 µm² of gate each. The benches play
        fixed-seed noise shaped to the ``.noise`` spectrum.
-     - ``tests/test_size_ota.py`` (gate area of the pair); the noise sources are not built yet
+     - ``tests/test_size_ota.py`` (gate area of the pair); the flicker term of the noise budget
+       from the OTA's ``.noise`` (``doc/sizing.md``, ``tests/test_size_noise_budget.py``), which
+       chose the gate area over CDS or chopping; the noise sources are not built yet
    * - R10
      - The slides' ideal SNR values use two bit conventions, so no single conversion passes both.
      - low
      - ``dsm/snr.py`` computes the SNR and both conversions, and tests each slide value with its
        convention.
-     - not built yet
+     - ``tests/test_dsm_model.py`` (both slides with their conventions; 13.8 bits to 0.01 bit is
+       a listed miss in ``tests/misses.md``)
 
-Second review
--------------
+Cases of the testbenches
+------------------------
 
-These cases were found by reading the plan and the specification. Each was worked through here
-before it was entered.
+These cases were found here by reading the plan and the specification, before the benches were
+written. Each was worked through before it was entered.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +121,7 @@ before it was entered.
      - severity
      - fix
      - covered by
-   * - S1
+   * - B1
      - At 4096 clocks a bin is 250 Hz and the band ends at bin 16. An input at bin 7 puts its
        third harmonic at bin 21 and out of band, so a modulator with -60 dBc of third harmonic
        still reads above 70 dB. At bin 3 (750 Hz) the same modulator reads at most 60 dB.
@@ -118,8 +129,9 @@ before it was entered.
      - Every 4096-clock SNDR run puts its input at bin 3, so harmonics 2 to 5 (bins 6 to 15) are
        in band and counted. At 16384 clocks the input goes to bin 11, whose fifth harmonic is
        still in band.
-     - not built yet (``sndr`` bench and ``dsm/fft.py``); rule kept in ``doc/testbenches.md``
-   * - S2
+     - ``dsm/fft.py`` takes prime bins from 3 (``tests/test_dsm_model.py``); the ``sndr`` bench
+       is not built yet, rule kept in ``doc/testbenches.md``
+   * - B2
      - The settling row asks for a full-scale step. With 1 V references and a coefficient of 0.5,
        a +1 V input against -1 V of feedback steps int1 by 1.0 V, where the first pass budgeted
        0.75 V. A 10 µA tail then takes 498 ns at the slow bias.
@@ -159,8 +171,8 @@ fixed to a1 = 1/6, a2 = 1/8, b2 = 1/3 (``doc/model.md``).
      - high
      - The tail is not cut. The OTA sizing keeps the plan's 1.0 V step until it models the
        settling from the charge at the OTA input.
-     - the OTA sizing in ``design/dsm2.toml`` (``int1.coefficient = 0.5``); the cross-simulation's
-       settling row and ``settling`` are not built yet
+     - ``tests/test_size_ota.py`` (the step is 1.0 V and a smaller step asks for less tail);
+       the cross-simulation's settling row and ``settling`` are not built yet
    * - C2
      - The OTA's output range was taken as ±1.2 V differential, but 3.0 V less 0.5 V for each of
        four stacked devices leaves ±0.5 V per output. The swings were also taken at one input
@@ -179,3 +191,128 @@ fixed to a1 = 1/6, a2 = 1/8, b2 = 1/3 (``doc/model.md``).
      - The settle bench applies the largest stable DC input, holds phase 2 on the first clock
        whose bit is -1, prints each integrator's measured step and fails when int1's is short.
      - not built yet, rule kept in ``doc/testbenches.md``
+
+Second review of the plan
+-------------------------
+
+After the OTA, the tables and the model were built, the plan changed: int2 got a DAC capacitor of
+its own, the output flip-flop was dropped for the comparator's SR latch, the clock generator and
+the CMFB reference were redrawn, and the budgets were rewritten from measurements. One reviewer
+with the requirements, the plan, the locked specification and the next work items worked cases
+through the change from the kit's model files and the plan's equations, without transistor-level
+runs, so its circuit figures are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Settling at ff, 3.0 V, -40 °C with wcs rppd. From the kit's mobility exponent, sheet
+       resistance and oxide, a constant-gm bias gives about 0.53 of its typical current there, not
+       the 0.74 that the sizing took (at the wrong corner), so a 10 µA tail becomes 5.3 µA and
+       misses 488 ns.
+     - high
+     - One bias prediction at every corner comes before the OTA tail is sized, and the tail is
+       sized at the lowest ratio of the whole corner set.
+     - not built yet (the bias and OTA re-sizing); ``design/dsm2.toml`` still carries the
+       hand-set ``slow_bias_ratio``
+   * - S2
+     - supply_current at ss, bcs, 125 °C and 3.3 V. The same law gives about 2.0 times the typical
+       current, so two OTAs of today's kind take 75 to 104 µA against 60 µA, and one scaled current
+       cannot both slew at -40 °C and stay under the limit at 125 °C.
+     - high
+     - Current is sized at the highest corner and slewing at the lowest, from one prediction, and
+       the bias type (constant-gm, a gate voltage over rppd, their sum, or slew boosting) is
+       chosen so that both rows hold.
+     - not built yet (the bias and OTA re-sizing); ``supply_current`` is pending
+   * - S3
+     - CI on 2 cores. The best measured run, 0.22 s per clock with ideal phases, already takes
+       15 min for 4096 clocks before the clock generator, int2's DAC, the bias and extraction,
+       so 4T alone fills 60 min. The settle and power benches of a whole extracted block add at
+       least 12 CPU-minutes, and Magic extracts one device per finger.
+     - high
+     - The extracted run's gate is (60 - X)/4 min with X measured, the schematic transient aims at
+       0.12 s per clock, the settle bench runs on the integrator cells with their states set, and
+       the extracted device count is a layout target.
+     - not built yet (the modulator transient); the elapsed time that ``.ci/run`` prints
+   * - S4
+     - The accuracy comparison of bench settings over 1024 clocks. The band is then bins 0 to 4,
+       so an input at bin 3 leaves no noise bin, and 1 µV rms per clock moves a 4096-clock SNDR by
+       up to 3.1 dB, so a 1 dB test decides nothing.
+     - medium
+     - First an open-loop comparison of the integrator outputs with the bits played in, which T1
+       below replaced by per-clock residuals.
+     - not built yet (the modulator transient's residual check)
+   * - S5
+     - The charge-pedestal row. The transient's pedestal holds the overlap feedthrough (about
+       1 fC for a 1 µm × 0.45 µm switch and a 3.3 V gate step), which split × channel charge / C
+       leaves out, so the good design reads 0.35 to 0.52 of the simulation and fails while the
+       patch without the split passes.
+     - medium
+     - The prediction holds both overlaps. We take half of the charge that leaves through source
+       and drain as the gate sweeps, csg + cdg + cgsol + cgdol from the kit's PSP model, because
+       its ``cgg`` output holds only the intrinsic part.
+     - the pedestal rows of ``make crosssim`` (every sized device within 6 % at tt,
+       ``doc/sizing.md``) and ``tests/test_crosssim_switches.py`` (the design passes, the
+       ``charge_split`` copy fails)
+
+Third review of the plan
+------------------------
+
+Two probes of the simulation cost led the plan to extract the whole block with capacitance only
+for its long transients, and the transient work item was rewritten. One reviewer with the
+requirements, the plan, the locked specification and that work item ran a numpy model of the loop
+and no circuit, so its circuit figures are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The open-loop comparison of S4. With the bits played in, the integrators have no feedback
+       and sum every per-clock difference, so 1 µV per clock on int1 reads 6.1 mV at the input
+       after 1024 clocks, 175 times the 35 µV noise target. No setting could pass.
+     - high
+     - Per-clock residuals from each run's own states, input and bit, Δv1 - a1(u - y) and
+       Δv2 - a2(v1 - b2 y), mean removed, with their in-band power held to a written limit.
+     - not built yet (the modulator transient's residual check)
+   * - T2
+     - The SNDR bench's gate used schematic time, and capacitance-only extraction was never
+       measured. It still has one device per finger (about 221 against 167), so 0.177 s per clock
+       becomes about 0.227 s, 16 min per run and about 76 min of CI on 2 cores.
+     - high
+     - Measure the extraction ratio on the laid-out cells and gate on schematic time times that
+       ratio, with X measured on 2 cores.
+     - not built yet (the modulator transient's cost table)
+   * - T3
+     - With capacitance only on the block in both forms, no SNDR, power or dac_swap figure would
+       include wiring resistance, and a one-time comparison has no limit and goes stale.
+     - medium
+     - CI compares RC and capacitance-only residuals at tt and ff over 64 clocks against a limit,
+       and the full form adds an RC-extracted SNDR row at tt.
+     - not built yet (the layout of dsm2)
+   * - T4
+     - The probe's convergence cure used a 20 µA diode as the CMFB reference, a third of the
+       60 µA limit, and the power bench counted only VDD, VREFP, VREFN and VCM.
+     - medium
+     - A MIM capacitor gives the low impedance at the edges instead of a standing current, and the
+       power bench counts every pin that a bench source feeds.
+     - not built yet (the integrators and the power bench)
+   * - T5
+     - Convergence was shown at tt over 100 clocks, which bounds the stop rate only at about 3 %
+       per clock, while CI needs about 30,000 clocks. A 5 ns CLK edge broke the cure, and
+       bottom-plate sampling floats plates in every gap.
+     - medium
+     - No floating node sees a slow edge and every floating node is recharged each clock, shown
+       by complete 4096-clock runs at every CI point and at CLK edges of 0.1 and 5 ns.
+     - not built yet (the modulator transient's runs)
