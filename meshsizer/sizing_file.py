@@ -10,20 +10,26 @@ class SizingFileError(RuntimeError):
     pass
 
 
-def read(path, error=SizingFileError):
-    """The sizing as a dict, with every key that the netlister and the tiler need; raises error otherwise."""
+def read_json(path, keys, error=SizingFileError):
+    """A JSON object that an earlier stage wrote, with the given top-level keys; raises error otherwise."""
     path = Path(path)
     if not path.is_file():
         raise error(f"sizing file {path} is missing: run 'make size' first")
     try:
-        sizing = json.loads(path.read_text())
+        data = json.loads(path.read_text())
     except json.JSONDecodeError as reason:
         raise error(f"sizing file {path} is not valid JSON: {reason}") from None
-    if not isinstance(sizing, dict):
+    if not isinstance(data, dict):
         raise error(f"sizing file {path} holds no object")
-    for key in ("cell", "ports", "devices"):
-        if key not in sizing:
+    for key in keys:
+        if key not in data:
             raise error(f"sizing file {path} has no '{key}'")
+    return data
+
+
+def read(path, error=SizingFileError):
+    """The sizing as a dict, with every key that the netlister and the tiler need; raises error otherwise."""
+    sizing = read_json(path, ("cell", "ports", "devices"), error)
     for device in sizing["devices"]:
         missing = [key for key in DEVICE_KEYS if key not in device]
         if missing:

@@ -18,19 +18,31 @@ class SpecError(RuntimeError):
     pass
 
 
-def load(path):
+def read_toml(path, what):
     path = Path(path)
     if not path.is_file():
-        raise SpecError(f"design targets {path} are missing")
+        raise SpecError(f"{what} {path} are missing")
     try:
         with open(path, "rb") as handle:
-            targets = tomllib.load(handle)
+            return tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"design targets {path} are not valid TOML: {error}") from None
-    for table, keys in REQUIRED.items():
+        raise SpecError(f"{what} {path} are not valid TOML: {error}") from None
+
+
+def require(targets, tables, path):
+    """Every key that a stage reads, so that a missing one fails before any work is done."""
+    for table, keys in tables.items():
+        if not isinstance(targets.get(table), dict):
+            raise SpecError(f"design targets {path} have no [{table}] table")
         for key in keys:
-            if key not in targets.get(table, {}):
+            if key not in targets[table]:
                 raise SpecError(f"design targets {path} have no {table}.{key}")
+
+
+def load(path, tables=None):
+    """The design targets, with every key of REQUIRED and of the stage's own tables."""
+    targets = read_toml(path, "design targets")
+    require(targets, REQUIRED | (tables or {}), path)
     try:
         kit.kit_root(targets["kit"]["name"])
     except kit.KitError as error:
@@ -45,14 +57,7 @@ def load(path):
 
 def limits(path):
     """Corners and rows of the locked specification, keyed by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpecError(f"specification {path} is missing")
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"specification {path} is not valid TOML: {error}") from None
+    table = read_toml(path, "specification limits")
     corners = {corner["name"]: corner for corner in table.get("corner", []) if "name" in corner}
     rows = {row["name"]: row for row in table.get("spec", []) if "name" in row}
     if not corners or not rows:

@@ -114,3 +114,10 @@ def test_roles_missing_a_key_fail(tmp_path):
     with pytest.raises(capacitors.CapacitorError, match="has no plate"):
         capacitors.read_inputs(tmp_path / "design.toml", *["build/absent.json"] * 4)
 
+
+
+def test_one_step_narrower_switch_misses_its_settling():
+    switch = capacitors.size_switch(ROLE, capacitors.Sweep(sweep((8e3, 2e3), (1e-15, 1e-15))), DESIGN, VALUES, 0.765)
+    narrower = switch["w_um"]["nmos"] - 0.01
+    assert narrower >= DESIGN["switches"]["min_width_um"]
+    assert 8e3 / narrower > switch["r_on_max_ohm"]

@@ -6,7 +6,7 @@ import math
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from meshsizer import kit, ngspice, spec
+from meshsizer import kit, ngspice, sizing_file, spec
 from meshsizer.netlist import render
 
 RATIO_LIMIT = 0.3
@@ -60,14 +60,8 @@ def check_ota(sizing_path, netlist_path, run_folder):
 
 
 def read_capacitors(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CrossSimError(f"capacitor sizing {path} is missing: run 'make size' first")
-    try:
-        sizing = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise CrossSimError(f"capacitor sizing {path} is not valid JSON: {error}") from None
-    predicted = sizing.get("predicted") if isinstance(sizing, dict) else None
+    sizing = sizing_file.read_json(path, ("predicted",), CrossSimError)
+    predicted = sizing["predicted"]
     if not isinstance(predicted, dict) or not predicted.get("pedestals") or "ktc" not in predicted:
         raise CrossSimError(f"capacitor sizing {path} holds no predicted pedestals and kT/C")
     return sizing

@@ -20,16 +20,9 @@ class ScalingError(RuntimeError):
 
 def read_targets(path):
     try:
-        targets = spec.load(path)
+        return spec.load(path, {"model": MODEL_KEYS})
     except spec.SpecError as error:
         raise ScalingError(str(error)) from None
-    settings = targets.get("model")
-    if not isinstance(settings, dict):
-        raise ScalingError(f"design targets {path} have no [model] table")
-    for key in MODEL_KEYS:
-        if key not in settings:
-            raise ScalingError(f"design targets {path} have no model.{key}")
-    return targets
 
 
 def loop_for(a1, a2, targets):

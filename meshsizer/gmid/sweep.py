@@ -32,19 +32,17 @@ class SweepError(RuntimeError):
     pass
 
 
+PLAN_KEYS = ("devices", "corners", "temperatures", "lengths_um", "vds", "vsb", "vgs_max", "vgs_step", "width_um", "fingers",
+             "noise_vgs_step", "noise_low_hz", "noise_high_hz")
+
+
 def read_plan(path):
     try:
-        targets = spec.load(path)
+        targets = spec.load(path, {"gmid": PLAN_KEYS})
     except spec.SpecError as error:
         raise SweepError(str(error)) from None
-    if "gmid" not in targets:
-        raise SweepError(f"{path} has no [gmid] table")
     plan = targets["gmid"]
     plan["kit"] = targets["kit"]["name"]
-    for key in ("devices", "corners", "temperatures", "lengths_um", "vds", "vsb", "vgs_max", "vgs_step", "width_um", "fingers",
-                "noise_vgs_step", "noise_low_hz", "noise_high_hz"):
-        if key not in plan:
-            raise SweepError(f"{path} has no gmid.{key}")
     return plan
 
 

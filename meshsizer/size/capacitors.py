@@ -27,21 +27,15 @@ class CapacitorError(RuntimeError):
 
 def read_inputs(design_path, model_path, noise_path, budget_path, sweep_path):
     try:
-        targets = spec.load(design_path)
+        targets = spec.load(design_path, {"switches": SWITCH_KEYS, "capacitors": CAPACITOR_KEYS, "int1": ("nonoverlap_s",)})
     except spec.SpecError as error:
         raise CapacitorError(str(error)) from None
-    for table, keys in (("switches", SWITCH_KEYS), ("capacitors", CAPACITOR_KEYS)):
-        for key in keys:
-            if key not in targets.get(table, {}):
-                raise CapacitorError(f"design targets {design_path} have no {table}.{key}")
     for role in targets["switches"]["roles"]:
         for key in ROLE_KEYS:
             if key not in role:
                 raise CapacitorError(f"switch {role.get('name', '?')} in {design_path} has no {key}")
         if role["kind"] not in KINDS:
             raise CapacitorError(f"switch {role['name']} is of unknown kind {role['kind']}")
-    if "nonoverlap_s" not in targets.get("int1", {}):
-        raise CapacitorError(f"design targets {design_path} have no int1.nonoverlap_s")
     try:
         loop = noise_budget.read_json(model_path, "coefficients")
         noise = noise_budget.read_json(noise_path, "points")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from meshsizer import kit, spec
+from meshsizer import kit, sizing_file, spec
 from meshsizer.dsm import fft, model
 from meshsizer.size import ratios
 
@@ -27,13 +27,10 @@ class BudgetError(RuntimeError):
 
 def read_inputs(design_path, model_path, noise_path):
     try:
-        targets = spec.load(design_path)
+        targets = spec.load(design_path, {"noise": BUDGET_KEYS, "capacitors": ("cs1_units", "cdac2_units"),
+                                          "model": ("warmup", "dither_rms", "seed")})
     except spec.SpecError as error:
         raise BudgetError(str(error)) from None
-    for table, keys in (("noise", BUDGET_KEYS), ("capacitors", ("cs1_units", "cdac2_units")), ("model", ("warmup", "dither_rms", "seed"))):
-        for key in keys:
-            if key not in targets.get(table, {}):
-                raise BudgetError(f"design targets {design_path} have no {table}.{key}")
     loop = read_json(model_path, "coefficients")
     noise = read_json(noise_path, "points")
     if not noise["points"]:
@@ -42,16 +39,7 @@ def read_inputs(design_path, model_path, noise_path):
 
 
 def read_json(path, key):
-    path = Path(path)
-    if not path.is_file():
-        raise BudgetError(f"{path} is missing: run 'make size' first")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise BudgetError(f"{path} is not valid JSON: {error}") from None
-    if not isinstance(data, dict) or key not in data:
-        raise BudgetError(f"{path} has no '{key}'")
-    return data
+    return sizing_file.read_json(path, (key,), BudgetError)
 
 
 def signal_power(targets):

@@ -11,7 +11,7 @@ import numpy as np
 from meshsizer import kit, ngspice, spec
 from meshsizer.netlist import render
 
-NOISE_KEYS = ("limits", "points", "low_hz", "high_hz", "points_per_decade")
+NOISE_KEYS = ("limits", "points", "low_hz", "high_hz", "points_per_decade", "flicker_low_hz")
 POINT_KEYS = ("name", "corner", "rows")
 
 # in-band output noise of each device's flicker source, as the noise summary prints it
@@ -24,22 +24,12 @@ class OtaNoiseError(RuntimeError):
 
 def read_plan(path):
     try:
-        targets = spec.load(path)
+        targets = spec.load(path, {"noise": NOISE_KEYS})
+        specification = spec.limits(targets["noise"]["limits"])
     except spec.SpecError as error:
         raise OtaNoiseError(str(error)) from None
-    plan = targets.get("noise")
-    if not isinstance(plan, dict):
-        raise OtaNoiseError(f"{path} has no [noise] table")
-    for key in NOISE_KEYS:
-        if key not in plan:
-            raise OtaNoiseError(f"{path} has no noise.{key}")
-    try:
-        specification = spec.limits(plan["limits"])
-    except spec.SpecError as error:
-        raise OtaNoiseError(str(error)) from None
+    plan = targets["noise"]
     plan["points"] = [resolve(point, specification, path) for point in plan["points"]]
-    if "flicker_low_hz" not in plan:
-        raise OtaNoiseError(f"{path} has no noise.flicker_low_hz")
     plan["pmos"] = targets["kit"]["pmos"]
     plan["band_hz"] = targets["clock"]["band_hz"]
     return plan

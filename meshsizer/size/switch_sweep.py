@@ -24,15 +24,10 @@ class SwitchSweepError(RuntimeError):
 
 def read_plan(path):
     try:
-        targets = spec.load(path)
+        targets = spec.load(path, {"switches": PLAN_KEYS})
     except spec.SpecError as error:
         raise SwitchSweepError(str(error)) from None
-    plan = targets.get("switches")
-    if not isinstance(plan, dict):
-        raise SwitchSweepError(f"{path} has no [switches] table")
-    for key in PLAN_KEYS:
-        if key not in plan:
-            raise SwitchSweepError(f"{path} has no switches.{key}")
+    plan = targets["switches"]
     supply = targets["supply"]
     plan["supplies"] = sorted({supply["vdd_min"], supply["vdd_typ"], supply["vdd_max"]})
     plan["kit"] = targets["kit"]
