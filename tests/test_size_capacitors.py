@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from meshsizer import kit, spec
@@ -121,3 +123,10 @@ def test_one_step_narrower_switch_misses_its_settling():
     narrower = switch["w_um"]["nmos"] - 0.01
     assert narrower >= DESIGN["switches"]["min_width_um"]
     assert 8e3 / narrower > switch["r_on_max_ohm"]
+
+
+def test_sampling_path_without_its_switches_fails(capacitors_path):
+    sizing = json.loads(capacitors_path.read_text())
+    sizing["switches"] = [switch for switch in sizing["switches"] if switch["name"] != "int1_top"]
+    with pytest.raises(capacitors.CapacitorError, match="int1_top"):
+        capacitors.predictions(DESIGN, sizing)

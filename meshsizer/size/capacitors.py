@@ -282,13 +282,16 @@ def predictions(targets, sizing):
                 "switch": switch["name"], "device": device, "w_um": width, "l_um": switch["l_um"][device],
                 "level_v": level, "capacitance_f": capacitance, "corner": typical[0], "temp_c": typical[1], "vdd": typical[2],
             })
+    widths = {switch["name"]: switch["w_um"] for switch in sizing["switches"]}
+    for name in ("int1_input", "int1_top"):
+        if name not in widths:
+            raise CapacitorError(f"no switch {name} is sized, so int1's sampling path has no kT/C prediction")
     cs1 = sizing["capacitance_f"]["cs1"]
     temp = typical[1]
     return pedestals, {
         "capacitance_f": cs1, "temp_c": temp, "level_v": vcm,
         "predicted_v2": noise_budget.BOLTZMANN * (temp + 273.15) / cs1,
-        "input": next(switch for switch in sizing["switches"] if switch["name"] == "int1_input")["w_um"],
-        "top": next(switch for switch in sizing["switches"] if switch["name"] == "int1_top")["w_um"],
+        "input": widths["int1_input"], "top": widths["int1_top"],
     }
 
 
