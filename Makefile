@@ -69,10 +69,11 @@ $(SWITCH_SWEEP): $(DESIGN) meshsizer/size/switch_sweep.py meshsizer/size/templat
 $(OTA_NOISE): $(DESIGN) $(SIZING) $(BUILD)/netlist/ota.spice meshsizer/size/ota_noise.py meshsizer/netlist/templates/ota_noise.sp.j2 | $(INSTALLED)
 	$(PYTHON) -m meshsizer.size.ota_noise $(DESIGN) $(SIZING) $(BUILD)/netlist/ota.spice $@ --runs $(BUILD)/runs/ota_noise
 
-$(NOISE_BUDGET): $(DESIGN) $(MODEL) $(OTA_NOISE) meshsizer/size/noise_budget.py meshsizer/size/ratios.py | $(INSTALLED)
+$(NOISE_BUDGET): $(DESIGN) $(MODEL) $(OTA_NOISE) meshsizer/size/noise_budget.py meshsizer/size/ratios.py meshsizer/kit.py | $(INSTALLED)
 	$(PYTHON) -m meshsizer.size.noise_budget $(DESIGN) $(MODEL) $(OTA_NOISE) $@
 
-$(CAPACITORS): $(DESIGN) $(MODEL) $(OTA_NOISE) $(NOISE_BUDGET) $(SWITCH_SWEEP) meshsizer/size/capacitors.py meshsizer/size/charge.py | $(INSTALLED)
+$(CAPACITORS): $(DESIGN) $(MODEL) $(OTA_NOISE) $(NOISE_BUDGET) $(SWITCH_SWEEP) meshsizer/size/capacitors.py meshsizer/size/charge.py \
+  meshsizer/size/noise_budget.py meshsizer/size/ratios.py meshsizer/kit.py | $(INSTALLED)
 	$(PYTHON) -m meshsizer.size.capacitors $(DESIGN) $(MODEL) $(OTA_NOISE) $(NOISE_BUDGET) $(SWITCH_SWEEP) $@
 
 $(BUILD)/netlist/%.spice: $(BUILD)/sizing/%.json meshsizer/netlist/templates/%.spice.j2 | $(INSTALLED)

@@ -1,5 +1,6 @@
 """Paths and simulator set-up of the process kit."""
 
+import functools
 import math
 import os
 import re
@@ -63,6 +64,7 @@ def klayout_paths(name="ihp-sg13g2"):
     return [python, python / "pycell4klayout-api" / "source" / "python"]
 
 
+@functools.cache
 def mim_density(cap="typ", name="ihp-sg13g2"):
     """Area capacitance of cap_cmim in F/um^2 at a passive corner, read from the kit's corner library.
 
@@ -87,6 +89,7 @@ def mim_density(cap="typ", name="ihp-sg13g2"):
     raise KitError(f"{path} has no cap_carea in section cap_{cap}")
 
 
+@functools.cache
 def mim_perimeter(name="ihp-sg13g2"):
     """Edge capacitance of cap_cmim in F/um, the CJSW of its model card."""
     path = model_dir(name) / "capacitors_mod.lib"

@@ -129,4 +129,4 @@ def test_sampling_path_without_its_switches_fails(capacitors_path):
     sizing = json.loads(capacitors_path.read_text())
     sizing["switches"] = [switch for switch in sizing["switches"] if switch["name"] != "int1_top"]
     with pytest.raises(capacitors.CapacitorError, match="int1_top"):
-        capacitors.predictions(DESIGN, sizing)
+        capacitors.predictions(DESIGN, sizing, capacitors.Sweep(json.loads(open("build/sizing/switch_sweep.json").read())))

@@ -8,14 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from meshsizer import kit, spec
+from meshsizer import kit, sizing_file, spec
 from meshsizer.size import charge, noise_budget, ratios
 
 SWITCH_KEYS = ("series", "settle_share", "settle_accuracy", "tg_pmos_ratio", "min_width_um", "roles",
                "nmos_length_um", "pmos_length_um")
 CAPACITOR_KEYS = ("cs1_units", "cdac2_units", "min_side_um", "grid_um", "spacing_um", "sensitivity", "top_plate_parasitic_f")
 ROLE_KEYS = ("name", "kind", "capacitors", "potential", "plate")
-KINDS = {"nmos": ("nmos",), "pmos": ("pmos",), "tg": ("nmos", "pmos")}
+KINDS = ("nmos", "pmos", "tg")
 SIGNAL_POTENTIALS = ("input", "int1_output")
 
 ITERATIONS = 20
@@ -36,13 +36,10 @@ def read_inputs(design_path, model_path, noise_path, budget_path, sweep_path):
                 raise CapacitorError(f"switch {role.get('name', '?')} in {design_path} has no {key}")
         if role["kind"] not in KINDS:
             raise CapacitorError(f"switch {role['name']} is of unknown kind {role['kind']}")
-    try:
-        loop = noise_budget.read_json(model_path, "coefficients")
-        noise = noise_budget.read_json(noise_path, "points")
-        budget = noise_budget.read_json(budget_path, "cs1_min_f")
-        sweep = noise_budget.read_json(sweep_path, "records")
-    except noise_budget.BudgetError as error:
-        raise CapacitorError(str(error)) from None
+    loop = sizing_file.read_json(model_path, ("coefficients",), CapacitorError)
+    noise = sizing_file.read_json(noise_path, ("points",), CapacitorError)
+    budget = sizing_file.read_json(budget_path, ("cs1_min_f", "quantization", "signal_power_v2"), CapacitorError)
+    sweep = sizing_file.read_json(sweep_path, ("records",), CapacitorError)
     return targets, loop, noise, budget, sweep
 
 
@@ -203,14 +200,13 @@ def capacitances(units, side):
     return {name: {cap: count * kit.mim_capacitance(side, cap) for cap in ("typ", "bcs", "wcs")} for name, count in units.items()}
 
 
-def size(targets, loop, noise, budget, sweep_data):
+def size(targets, loop, budget, sweep):
     settings = targets["capacitors"]
     coefficients = loop["coefficients"]
     try:
         units = ratios.unit_counts(coefficients, settings["cs1_units"], settings["cdac2_units"])
     except ratios.RatioError as error:
         raise CapacitorError(str(error)) from None
-    sweep = Sweep(sweep_data)
     swing = loop.get("allowed_swing_v")
     if swing is None:
         raise CapacitorError("the model holds no allowed_swing_v for int1's output")
@@ -269,7 +265,7 @@ def budget_table(targets, loop, noise, budget, cs1):
     return rows
 
 
-def predictions(targets, sizing):
+def predictions(targets, sizing, sweep):
     """Pedestal of every sized device opening between two equal capacitors, and kT/C of int1's sampling path."""
     typical = ("tt", targets["temperature"]["typ_c"], targets["supply"]["vdd_typ"])
     vcm = targets["supply"]["vcm"]
@@ -278,9 +274,11 @@ def predictions(targets, sizing):
         capacitance = sum(sizing["capacitance_f"][name] for name in switch["capacitors"])
         level = vcm if switch["potential"] in SIGNAL_POTENTIALS else switch["levels_v"][0]
         for device, width in switch["w_um"].items():
+            charge_c = sweep.at(typical, device, level)[1] * width
             pedestals.append({
                 "switch": switch["name"], "device": device, "w_um": width, "l_um": switch["l_um"][device],
                 "level_v": level, "capacitance_f": capacitance, "corner": typical[0], "temp_c": typical[1], "vdd": typical[2],
+                "charge_c": charge_c, "predicted_v": charge.pedestal(charge_c, capacitance),
             })
     widths = {switch["name"]: switch["w_um"] for switch in sizing["switches"]}
     for name in ("int1_input", "int1_top"):
@@ -295,20 +293,12 @@ def predictions(targets, sizing):
     }
 
 
-def pedestal_predictions(rows, sweep_data):
-    sweep = Sweep(sweep_data)
-    for row in rows:
-        per_um = sweep.at((row["corner"], row["temp_c"], row["vdd"]), row["device"], row["level_v"])[1]
-        row["charge_c"] = per_um * row["w_um"]
-        row["predicted_v"] = charge.pedestal(row["charge_c"], row["capacitance_f"])
-    return rows
-
-
 def build(targets, loop, noise, budget, sweep_data):
-    sizing = size(targets, loop, noise, budget, sweep_data)
+    sweep = Sweep(sweep_data)
+    sizing = size(targets, loop, budget, sweep)
     sizing["budget"] = budget_table(targets, loop, noise, budget, sizing["capacitance_f"]["cs1"])
-    pedestals, ktc = predictions(targets, sizing)
-    sizing["predicted"] = {"pedestals": pedestal_predictions(pedestals, sweep_data), "ktc": ktc}
+    pedestals, ktc = predictions(targets, sizing, sweep)
+    sizing["predicted"] = {"pedestals": pedestals, "ktc": ktc}
     return sizing
 
 
