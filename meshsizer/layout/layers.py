@@ -26,6 +26,9 @@ TRACK_PITCH = 600
 TRACK_CLEARANCE = 500
 STUB_WIDTH = 200
 WIRE_MIN = 1200
+# Trunks over the rows are kept two track pitches apart where they run side by side, to cut the
+# coupling between them. Three pitches pushed trunks out past the rows and cost area.
+TRUNK_PITCH = 1200
 
 # gate straps
 POLY_BAR = 360

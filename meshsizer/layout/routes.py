@@ -1,5 +1,6 @@
-"""Manhattan wiring: Metal2 tracks along each row, Metal3 trunks beside the rows, vias where they meet."""
+"""Manhattan wiring: Metal2 tracks along each row, Metal3 trunks beside or over the rows, vias where they meet."""
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -93,12 +94,13 @@ def connect_row(layout, cell, pins, supply, pairs):
 
 
 def partners(pairs):
-    """The two nets that every terminal of a matched pair splits into, first device first."""
+    """The two nets that every terminal of a matched pair splits into, first device first. A cross-coupled
+    pair gives the same two nets at its drains and its gates, and they are listed once."""
     found = []
     for first, second in pairs:
         for terminal in ("drain", "gate", "source"):
             pair = (getattr(first, terminal), getattr(second, terminal))
-            if pair[0] != pair[1] and pair not in found:
+            if pair[0] != pair[1] and pair not in found and pair[::-1] not in found:
                 found.append(pair)
     return found
 
@@ -117,8 +119,83 @@ def columns(trunked, pairs):
     return found
 
 
-def wire(layout, top, rows, places, ports, pairs):
-    """Draw the tracks, trunks and supply taps in the top cell; returns the trunk boxes of every net."""
+def snap(value, grid=10):
+    return int(round(value / grid)) * grid
+
+
+def span(found_tracks):
+    """Bottom and top of the trunk that joins the tracks of one net."""
+    half = layers.TRACK_WIDTH // 2
+    ys = [track.y for _, _, track in found_tracks]
+    low, high = min(ys) - half, max(ys) + half
+    if high - low < layers.WIRE_MIN:
+        low, high = (low + high) // 2 - layers.WIRE_MIN // 2, (low + high) // 2 + layers.WIRE_MIN // 2
+    return low, high
+
+
+def reaches(row, place, net, track):
+    """Left and right end of a track before it is brought to its trunk, supply taps included."""
+    xs = list(track.xs)
+    if net == row.supply:
+        xs += [x + place.disp.x for x in row.ring_sides]
+    return min(xs), max(xs)
+
+
+def groups_over(trunked, pairs):
+    """The pairs whose nets both have trunks, then every other trunked net on its own."""
+    groups, taken = [], set()
+    for pair in partners(pairs):
+        if all(net in trunked and net not in taken for net in pair):
+            groups.append(pair)
+            taken.update(pair)
+    return groups + [(net,) for net in trunked if net not in taken]
+
+
+def overhead(tracks, groups):
+    """x of one trunk over the rows for every net: {net: x}. The two nets of a pair mirror each other,
+    the first at -x and the second at x. Each group goes where its tracks need the least Metal2 to
+    reach it, and the longest trunks are placed first."""
+    pitch = layers.TRUNK_PITCH
+    gap = layers.TRACK_PITCH - layers.TRACK_WIDTH
+    placed = []
+    found = {}
+
+    def length(group):
+        spans = [span(tracks[net]) for net in group]
+        return max(high for _, high in spans) - min(low for low, _ in spans)
+
+    for group in sorted(groups, key=lambda group: -length(group)):
+        signs = (1,) if len(group) == 1 else (-1, 1)
+        ends, blocked = [], []
+        for sign, net in zip(signs, group):
+            low, high = span(tracks[net])
+            for row, place, track in tracks[net]:
+                ends.append(sorted(sign * x for x in reaches(row, place, net, track)))
+            for x, bottom, top in placed:
+                if bottom < high + gap and top > low - gap:
+                    blocked.append(tuple(sorted((sign * (x - pitch), sign * (x + pitch)))))
+
+        # the first net of a pair stays on the left, a trunk pitch from the second
+        least = pitch // 2 if len(group) == 2 else -math.inf
+        middle = max(snap(sum(left + right for left, right in ends) / (2 * len(ends))), least)
+
+        def cost(x):
+            return sum(max(0, left - x) + max(0, x - right) for left, right in ends), abs(x - middle)
+
+        def free(x):
+            return x >= least and not any(left < x < right for left, right in blocked)
+
+        candidates = [middle] + [x for pair in ends + blocked for x in pair]
+        x = min(filter(free, candidates), key=cost)
+        for sign, net in zip(signs, group):
+            found[net] = sign * x
+            placed.append((sign * x, *span(tracks[net])))
+    return found
+
+
+def wire(layout, top, rows, places, ports, pairs, over_rows=False):
+    """Draw the tracks, trunks and supply taps in the top cell; returns the trunk boxes of every net.
+    The trunks run in the channels beside the rows or, with over_rows set, over the rows above the pins."""
     half = layers.TRACK_WIDTH // 2
     tracks = {}
     for row, place in zip(rows, places):
@@ -130,20 +207,26 @@ def wire(layout, top, rows, places, ports, pairs):
         if port not in tracks:
             raise LayoutError(f"port {port} reaches no device")
     trunked = [net for net in tracks if net in ports or len(tracks[net]) > 1]
-    found = columns(trunked, pairs)
 
-    edge = max(max(abs(row.ring.left + place.disp.x), abs(row.ring.right + place.disp.x))
-               for row, place in zip(rows, places))
-    origin = edge + layers.CHANNEL_CLEARANCE + half
+    if over_rows:
+        over = overhead(tracks, groups_over(trunked, pairs))
 
-    def trunk_xs(net):
-        if net not in found:
-            return []
-        column, sides = found[net]
-        return [side * (origin + column * layers.TRACK_PITCH) for side in sides]
+        def trunk_xs(net):
+            return [over[net]] if net in over else []
+    else:
+        found = columns(trunked, pairs)
+        edge = max(max(abs(row.ring.left + place.disp.x), abs(row.ring.right + place.disp.x))
+                   for row, place in zip(rows, places))
+        origin = edge + layers.CHANNEL_CLEARANCE + half
+
+        def trunk_xs(net):
+            if net not in found:
+                return []
+            column, sides = found[net]
+            return [side * (origin + column * layers.TRACK_PITCH) for side in sides]
 
     # The two tracks of a pair in a row are drawn as mirror images: each runs from its own
-    # channel to as far across the row as the farther of the two reaches.
+    # trunk to as far across the row as the farther of the two reaches.
     partner = {}
     for first, second in partners(pairs):
         partner[first], partner[second] = second, first
@@ -173,10 +256,7 @@ def wire(layout, top, rows, places, ports, pairs):
                 via(layout, top, db.Point(x, track.y), layers.VIA2, layers.METAL2, layers.METAL3)
             for x in taps:
                 via(layout, top, db.Point(x, track.y), layers.VIA1, layers.METAL1, layers.METAL2)
-        ys = [track.y for _, _, track in found_tracks]
-        low, high = min(ys) - half, max(ys) + half
-        if high - low < layers.WIRE_MIN:
-            low, high = (low + high) // 2 - layers.WIRE_MIN // 2, (low + high) // 2 + layers.WIRE_MIN // 2
+        low, high = span(found_tracks)
         for x in xs_trunk:
             box = db.Box(x - half, low, x + half, high)
             metal3.insert(box)

@@ -85,6 +85,35 @@ def pair_runs(first, second):
     return runs
 
 
+def chain_runs(devices):
+    """Groups of runs in which each device shares a net with the one before it wherever the devices allow.
+    A run with an even finger count ends on the net it starts with."""
+    groups = []
+    left = list(devices)
+    while left:
+        count = {}
+        for device in left:
+            for net in {device.source, device.drain}:
+                count[net] = count.get(net, 0) + 1
+
+        # start where a net leads nowhere else, so that the chain does not end early
+        start = min(left, key=lambda device: min(count[device.source], count[device.drain]))
+        end = start.source if count[start.source] <= count[start.drain] else start.drain
+        chain = [start]
+        left.remove(start)
+        while True:
+            last = chain[-1]
+            if last.ng % 2:
+                end = last.drain if end == last.source else last.source
+            found = next((device for device in left if end in (device.source, device.drain)), None)
+            if found is None:
+                break
+            chain.append(found)
+            left.remove(found)
+        groups.append([Run(device, device.ng) for device in chain])
+    return groups
+
+
 def orient(runs):
     """Turn the runs so that neighbours share a diffusion wherever their nets allow; returns the shared flags."""
     best = None
@@ -134,9 +163,11 @@ def dummy(layout, cell, left, length, span):
     return box
 
 
-def draw_group(layout, cell, runs, left, cache):
-    """Place the runs of one group from x = left with a poly dummy at each end; returns (pins, right edge)."""
-    shared = orient(runs)
+def draw_group(layout, cell, runs, left, cache, shared=None):
+    """Place the runs of one group from x = left with a poly dummy at each end; returns (pins, right edge).
+    Given the shared flags, the runs keep the orientation they have."""
+    if shared is None:
+        shared = orient(runs)
     pins = []
     length = um(runs[0].device.l)
     previous = None
