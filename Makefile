@@ -11,16 +11,22 @@ SWITCH_SWEEP := $(BUILD)/sizing/switch_sweep.json
 OTA_NOISE := $(BUILD)/sizing/ota_noise.json
 NOISE_BUDGET := $(BUILD)/sizing/noise_budget.json
 CAPACITORS := $(BUILD)/sizing/capacitors.json
-NETLISTS := $(BUILD)/netlist/ota.spice
-BENCHES := $(BUILD)/benches/ota_ac.sp
-GDS := $(BUILD)/gds/ota.gds
+LOGIC_SWEEP := $(BUILD)/sizing/logic_sweep.json
+COMP := $(BUILD)/sizing/comp.json
+DACSEL := $(BUILD)/sizing/dacsel.json
+CLKGEN := $(BUILD)/sizing/clkgen.json
+ROWS := signoff/cells.toml
+CELLS := ota comp clkgen dacsel
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+BENCHES := $(BUILD)/benches/ota_ac.sp $(BUILD)/benches/comp_tran.sp $(BUILD)/benches/clkgen_tran.sp
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 
 # The Python packages are installed once, so that a fresh machine needs only 'make'. The stamp
 # has no prerequisites, because the planted faults rebuild in a copy of the project and must not
 # point the installed package at that copy; 'make install' installs again.
 INSTALLED := $(BUILD)/installed.stamp
 
-.PHONY: all install crosssim-ota crosssim-switches tables slice pygmid charts model model-plot size netlist gds crosssim signoff signoff-full test clean
+.PHONY: symmetry crossings all install crosssim-ota crosssim-switches crosssim-comp crosssim-clkgen tables slice pygmid charts model model-plot size netlist gds crosssim signoff signoff-full test clean
 
 all: model size gds netlist
 
@@ -32,7 +38,7 @@ $(INSTALLED):
 	$(MAKE) install
 
 tables: $(TABLES)
-size: $(SIZING) $(CAPACITORS)
+size: $(SIZING) $(CAPACITORS) $(COMP) $(DACSEL) $(CLKGEN)
 netlist: $(NETLISTS) $(BENCHES)
 gds: $(GDS)
 
@@ -76,22 +82,62 @@ $(CAPACITORS): $(DESIGN) $(MODEL) $(OTA_NOISE) $(NOISE_BUDGET) $(SWITCH_SWEEP) m
   meshsizer/size/noise_budget.py meshsizer/size/ratios.py meshsizer/kit.py | $(INSTALLED)
 	$(PYTHON) -m meshsizer.size.capacitors $(DESIGN) $(MODEL) $(OTA_NOISE) $(NOISE_BUDGET) $(SWITCH_SWEEP) $@
 
+$(LOGIC_SWEEP): $(DESIGN) meshsizer/size/logic_sweep.py meshsizer/size/templates/logic_sweep.sp.j2 | $(INSTALLED)
+	$(PYTHON) -m meshsizer.size.logic_sweep $(DESIGN) $@ --runs $(BUILD)/runs/logic
+
+$(COMP): $(DESIGN) $(ROWS) $(MODEL) $(CAPACITORS) $(SIZING) $(LOGIC_SWEEP) $(TABLES) meshsizer/size/comparator.py meshsizer/size/stages.py | $(INSTALLED)
+	$(PYTHON) -m meshsizer.size.comparator $(DESIGN) $(ROWS) $(MODEL) $(CAPACITORS) $(SIZING) $(LOGIC_SWEEP) $(BUILD)/gmid $@
+
+$(DACSEL): $(DESIGN) $(CAPACITORS) $(LOGIC_SWEEP) meshsizer/size/dacsel.py meshsizer/size/stages.py | $(INSTALLED)
+	$(PYTHON) -m meshsizer.size.dacsel $(DESIGN) $(CAPACITORS) $(LOGIC_SWEEP) $@
+
+$(CLKGEN): $(DESIGN) $(ROWS) $(CAPACITORS) $(COMP) $(DACSEL) $(LOGIC_SWEEP) $(TABLES) meshsizer/size/clkgen.py meshsizer/size/stages.py | $(INSTALLED)
+	$(PYTHON) -m meshsizer.size.clkgen $(DESIGN) $(ROWS) $(CAPACITORS) $(COMP) $(DACSEL) $(LOGIC_SWEEP) $(BUILD)/gmid $@
+
 $(BUILD)/netlist/%.spice: $(BUILD)/sizing/%.json meshsizer/netlist/templates/%.spice.j2 | $(INSTALLED)
 	$(PYTHON) -m meshsizer.netlist.render $< $@
 
 $(BUILD)/benches/ota_ac.sp: $(SIZING) meshsizer/netlist/templates/ota_ac.sp.j2 | $(INSTALLED)
 	$(PYTHON) -m meshsizer.netlist.render $< $@ --bench ota_ac
 
+$(BUILD)/benches/comp_tran.sp: $(COMP) meshsizer/netlist/templates/comp_tran.sp.j2 | $(INSTALLED)
+	$(PYTHON) -m meshsizer.netlist.render $< $@ --bench comp_tran
+
+$(BUILD)/benches/clkgen_tran.sp: $(CLKGEN) meshsizer/netlist/templates/clkgen_tran.sp.j2 | $(INSTALLED)
+	$(PYTHON) -m meshsizer.netlist.render $< $@ --bench clkgen_tran
+
 $(BUILD)/gds/%.gds: $(BUILD)/sizing/%.json $(wildcard meshsizer/layout/*.py) | $(INSTALLED)
 	$(PYTHON) -m meshsizer.layout.$* $< $@
 
-crosssim: crosssim-ota crosssim-switches
+crosssim: crosssim-ota crosssim-switches crosssim-comp crosssim-clkgen
 
-crosssim-ota: $(SIZING) $(NETLISTS) | $(INSTALLED)
+crosssim-ota: $(SIZING) $(BUILD)/netlist/ota.spice | $(INSTALLED)
 	$(PYTHON) -m meshsizer.check.crosssim ota $(SIZING) $(BUILD)/netlist/ota.spice $(BUILD)/reports/crosssim_ota.json --runs $(BUILD)/runs/crosssim/ota
 
 crosssim-switches: $(CAPACITORS) | $(INSTALLED)
 	$(PYTHON) -m meshsizer.check.crosssim switches $(CAPACITORS) $(DESIGN) $(BUILD)/reports/crosssim_switches.json --runs $(BUILD)/runs/crosssim/switches
+
+crosssim-comp: $(COMP) $(BUILD)/netlist/comp.spice | $(INSTALLED)
+	$(PYTHON) -m meshsizer.check.crosssim comp $(COMP) $(BUILD)/netlist/comp.spice $(BUILD)/reports/crosssim_comp.json --runs $(BUILD)/runs/crosssim/comp
+
+crosssim-clkgen: $(CLKGEN) $(BUILD)/netlist/clkgen.spice $(BUILD)/netlist/dacsel.spice | $(INSTALLED)
+	$(PYTHON) -m meshsizer.check.crosssim clkgen $(CLKGEN) $(BUILD)/netlist/clkgen.spice $(BUILD)/netlist/dacsel.spice $(BUILD)/reports/crosssim_clkgen.json --runs $(BUILD)/runs/crosssim/clkgen
+
+# each cell's shortest testbench at the crossings that the ranges allow, once, outside CI: slow
+# and cold, fast and hot at 3.0 V (these cells hold no passives, so no passive crossing bears on them)
+CROSSING_BENCHES := ota_ac comp_tran clkgen_tran
+crossings: all
+	mkdir -p $(BUILD)/reports/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/dsm2.toml $$bench --corner ss --at temp=-40 > $(BUILD)/reports/crossings/$$bench.slow_cold.txt 2>&1 || exit 1; \
+	  signoff sim signoff/dsm2.toml $$bench --corner ff --at vdd=3.0 --at temp=125 > $(BUILD)/reports/crossings/$$bench.fast_hot.txt 2>&1 || exit 1; \
+	done
+	grep -h "^[a-z_]* [a-z]* " $(BUILD)/reports/crossings/*.txt
+
+# the comparator's pair nets must see equal couplings in its extraction, or the latch gains an offset
+symmetry: $(BUILD)/gds/comp.gds $(BUILD)/netlist/comp.spice | $(INSTALLED)
+	signoff extract signoff/dsm2.toml comp
+	$(PYTHON) -m meshsizer.check.symmetry $(BUILD)/extracted/comp.spice INP:INN DP:DN ON:OP SN:SP QB:Q
 
 signoff: all
 	signoff run signoff/dsm2.toml
@@ -101,6 +147,7 @@ signoff-full: all
 
 test: all
 	$(PYTHON) -m pytest -q
+	$(MAKE) symmetry
 	signoff run signoff/dsm2.toml
 
 clean:

@@ -81,7 +81,8 @@ First review
        shortest bench at the crossings, and a failing one becomes a project corner or a pending
        row.
      - the corner table of ``signoff/dsm2.limits.toml``, which the noise budget reads
-       (``tests/test_size_ota_noise.py``); ``make crossings`` is not built yet
+       (``tests/test_size_ota_noise.py``); ``make crossings`` for ota, comp and clkgen (run of
+       2026-12-23, every row held); the integrators' and bias's benches are not built yet
    * - R8
      - The settle bench at ss, 3.0 V and -40 °C. The bias gives 0.74 of its typical current, so a
        5.2 µA tail slews 0.75 V for 178 ns and settles for 331 ns, 508 ns in all.
@@ -239,7 +240,10 @@ runs, so its circuit figures are estimates.
      - The extracted run's gate is (60 - X)/4 min with X measured, the schematic transient aims at
        0.12 s per clock, the settle bench runs on the integrator cells with their states set, and
        the extracted device count is a layout target.
-     - not built yet (the modulator transient); the elapsed time that ``.ci/run`` prints
+     - not built yet (the modulator transient); the elapsed time that ``.ci/run`` prints.
+       comp, clkgen and dacsel have one finger per device, so their extraction keeps 20, 30 and
+       16 devices (``doc/cells.md``), and ``study/simulation_cost/clkgen_alone.py`` measures the
+       clock generator's iterations per clock (``doc/simulation_cost.md``)
    * - S4
      - The accuracy comparison of bench settings over 1024 clocks. The band is then bins 0 to 4,
        so an input at bin 3 leaves no noise bin, and 1 µV rms per clock moves a 4096-clock SNDR by

@@ -63,3 +63,12 @@ def limits(path):
     if not corners or not rows:
         raise SpecError(f"specification {path} has no [[corner]] or no [[spec]] rows")
     return {"corners": corners, "rows": rows}
+
+
+def rows(path):
+    """The project's own [[spec]] rows, keyed by name."""
+    table = read_toml(path, "project rows")
+    found = {row["name"]: row for row in table.get("spec", []) if "name" in row}
+    if not found:
+        raise SpecError(f"{path} has no [[spec]] rows")
+    return found

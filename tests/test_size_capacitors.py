@@ -43,9 +43,9 @@ def test_charge_follows_the_corner_with_the_most(charges):
 
 
 def test_settling_budget_by_hand():
-    # 10 % of 488 ns less two 10 ns gaps, to 1e-4, shared by two switches on 1.1 pF
+    # 10 % of 488 ns less two 14 ns gaps, to 1e-4, shared by two switches on 1.1 pF
     switch = capacitors.size_switch(ROLE, capacitors.Sweep(sweep((3e3, 3e3), (1e-15, 1e-15))), DESIGN, VALUES, 0.765)
-    phase = 0.5 / 1.024e6 - 20e-9
+    phase = 0.5 / 1.024e6 - 28e-9
     assert switch["r_on_max_ohm"] == pytest.approx(0.1 * phase / 9.2103404 / (2 * 1.1e-12), rel=1e-6)
 
 

@@ -10,7 +10,7 @@ DESIGN = spec.load("design/dsm2.toml")
 
 def test_tail_from_slewing_and_settling_by_hand():
     # 1.0 V step, 1.5 pF, beta 0.6, gm/ID 15, 0.74 of the current at the slow bias
-    budget = 0.85 * 0.5 / 1.024e6 - 10e-9
+    budget = 0.85 * 0.5 / 1.024e6 - 14e-9
     linear = 2 / (15 * 0.6)
     slewing = (1.0 - linear) * 1.5e-12 / 0.74
     settling = 2 * 1.5e-12 * math.log(linear / 1e-3) / (0.6 * 15 * 0.74)

@@ -111,6 +111,58 @@ def check_switches(capacitors_path, design_path, run_folder, workers=None):
     return rows
 
 
+def simulate_cell(bench, sizing_path, netlists, run_folder, corner="tt", temp=27, vdd=3.3):
+    """A cell's own testbench on its schematic, with the netlists it includes."""
+    deck = Path(run_folder) / f"{bench}.sp"
+    render.bench(bench, sizing_path, deck, standalone=True, models=kit.mos_lib(corner), temp=temp, vdd=vdd,
+                 **{name: Path(path).resolve() for name, path in netlists.items()})
+    return ngspice.figures(ngspice.run(deck.read_text(), run_folder, name=bench))
+
+
+def typical_prediction(sizing_path, key):
+    sizing = render.read_sizing(sizing_path)
+    predicted = sizing.get("predicted", {}).get(key)
+    if not isinstance(predicted, dict):
+        raise CrossSimError(f"{sizing_path} holds no prediction at {key}")
+    return predicted
+
+
+def scaled(figures, name, scale):
+    value = figures.get(name)
+    return None if value is None else value * scale
+
+
+def figure(predicted, name):
+    if name not in predicted:
+        raise CrossSimError(f"the prediction holds no {name}")
+    return predicted[name]
+
+
+def rows_for_comp(predicted, figures):
+    return [compare("decision_s", figure(predicted, "decision_s"), scaled(figures, "decision_ns", 1e-9))]
+
+
+def rows_for_clkgen(predicted, figures):
+    return [
+        compare("gap_s", figure(predicted, "gap_s"), scaled(figures, "gap_12_ns", 1e-9)),
+        compare("delay_s", figure(predicted, "delay_s"), scaled(figures, "delay_1_ns", 1e-9)),
+        compare("loss_s", figure(predicted, "loss_s"), scaled(figures, "loss_2_ns", 1e-9)),
+    ]
+
+
+def check_comp(sizing_path, netlist_path, run_folder):
+    predicted = typical_prediction(sizing_path, "tt_27C_3.3V")
+    figures = simulate_cell("comp_tran", sizing_path, {"cell_netlist": netlist_path}, run_folder)
+    return rows_for_comp(predicted, figures)
+
+
+def check_clkgen(sizing_path, netlist_path, select_path, run_folder):
+    predicted = typical_prediction(sizing_path, "tt_27C_3.3V")
+    figures = simulate_cell("clkgen_tran", sizing_path, {"cell_netlist": netlist_path, "select_netlist": select_path},
+                            run_folder)
+    return rows_for_clkgen(predicted, figures)
+
+
 def report(cell, rows, path):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps({"cell": cell, "rows": rows}, indent=2) + "\n")
@@ -133,12 +185,27 @@ def main():
     switches.add_argument("design")
     switches.add_argument("report")
     switches.add_argument("--runs", default="build/runs/crosssim/switches")
+    comp = commands.add_parser("comp", help="decision time of the comparator")
+    comp.add_argument("sizing")
+    comp.add_argument("netlist")
+    comp.add_argument("report")
+    comp.add_argument("--runs", default="build/runs/crosssim/comp")
+    clkgen = commands.add_parser("clkgen", help="gap, delay and lost settling time of the clock generator")
+    clkgen.add_argument("sizing")
+    clkgen.add_argument("netlist")
+    clkgen.add_argument("select", help="netlist of the DAC select that the testbench drives")
+    clkgen.add_argument("report")
+    clkgen.add_argument("--runs", default="build/runs/crosssim/clkgen")
     args = parser.parse_args()
     try:
         if args.command == "ota":
             passed = report("ota", check_ota(args.sizing, args.netlist, args.runs), args.report)
-        else:
+        elif args.command == "switches":
             passed = report("switches", check_switches(args.capacitors, args.design, args.runs), args.report)
+        elif args.command == "comp":
+            passed = report("comp", check_comp(args.sizing, args.netlist, args.runs), args.report)
+        else:
+            passed = report("clkgen", check_clkgen(args.sizing, args.netlist, args.select, args.runs), args.report)
     except (CrossSimError, ngspice.SimulationError, render.NetlistError, kit.KitError) as error:
         print(f"crosssim: {error}")
         raise SystemExit("crosssim: FAIL")

@@ -26,9 +26,16 @@ def read_sizing(path):
     return sizing_file.read(path, NetlistError)
 
 
+def fill(template, source, **values):
+    try:
+        return environment().get_template(template).render(source=str(source), **values)
+    except jinja2.UndefinedError as error:
+        raise NetlistError(f"{template} from {source}: {error}") from None
+
+
 def cell(sizing_path, output):
     sizing = read_sizing(sizing_path)
-    text = environment().get_template(f"{sizing['cell']}.spice.j2").render(source=str(sizing_path), **sizing)
+    text = fill(f"{sizing['cell']}.spice.j2", sizing_path, **sizing)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(text)
     return output
@@ -37,7 +44,7 @@ def cell(sizing_path, output):
 def bench(name, sizing_path, output, **values):
     sizing = read_sizing(sizing_path)
     values.setdefault("standalone", False)
-    text = environment().get_template(f"{name}.sp.j2").render(source=str(sizing_path), sizing=sizing, **values)
+    text = fill(f"{name}.sp.j2", sizing_path, sizing=sizing, **values)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(text)
     return output
@@ -45,7 +52,7 @@ def bench(name, sizing_path, output, **values):
 
 def deck(name, source, output, **values):
     """A testbench from its template alone, for benches that take their values from another sizing file."""
-    text = environment().get_template(f"{name}.sp.j2").render(source=str(source), **values)
+    text = fill(f"{name}.sp.j2", source, **values)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(text)
     return output

@@ -1,0 +1,7 @@
+* clkgen: non-overlapping two-phase clock generator with delayed phases
+* written by meshsizer.netlist from {{ source }}
+.subckt clkgen {{ ports | join(' ') }}
+{% for d in devices -%}
+X{{ d.name }} {{ d.drain }} {{ d.gate }} {{ d.source }} {{ d.bulk }} {{ d.model }} w={{ '%g' % d.w_um }}u l={{ '%g' % d.l_um }}u ng={{ d.ng }}
+{% endfor -%}
+.ends clkgen

@@ -20,9 +20,10 @@ to the integrators, so the `ota_ac` testbench closes the common-mode loop with a
 pin, and its differential loop with a servo that is open at the measurement frequency.
 
 The switched capacitors and their switches are sized from a noise budget and the charge
-injection of the kit's switches (`doc/sizing.md`). Cs1 is 561 fF, four units of a 140 fF
+injection of the kit's switches (`doc/sizing.md`). Cs1 is 560 fF, four units of a 140 fF
 cap_cmim, and the budget predicts 81.0 dB at -6 dBFS at the typical corner (`make size` of
-2026-12-23). Every row and part
+2026-12-23). The clocked comparator, the non-overlapping clock generator and the DAC select
+are built and signed off as cells of their own (`doc/cells.md`). Every row and part
 that is not met or not built yet is listed in `signoff/pending`, and the test cases that fail
 today are listed in `tests/misses.md`.
 
@@ -43,8 +44,11 @@ of `pyproject.toml`.
 
 ```
 make        # the main job: gm/ID tables, model, sizing, netlists, testbenches and GDS
-make test   # the tests (pytest) and the short sign-off, signoff run signoff/dsm2.toml
+make test   # the tests (pytest), the comparator's symmetry check and the short sign-off, signoff run signoff/dsm2.toml
 ```
+
+`make crosssim` holds the sizing's predictions against ngspice on the schematics, and
+`make crossings` runs each built cell's shortest testbench at the crossings, outside CI.
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
@@ -60,10 +64,10 @@ variable and this machine's environment names another kit.
 | `design/dsm2.toml` | design targets and sizing choices |
 | `meshsizer/gmid/` | ngspice DC sweeps into `build/gmid/DEVICE.npz` and their lookup |
 | `meshsizer/dsm/` | behavioural model, ideal SNR, SNDR of a bitstream, coefficient scaling |
-| `meshsizer/size/` | sizing of the OTA, the noise budget, the capacitors and switches, written to `build/sizing/` |
+| `meshsizer/size/` | sizing of the OTA, the noise budget, the capacitors and switches, the comparator, the clock generator and the DAC select, written to `build/sizing/` |
 | `meshsizer/netlist/` | jinja2 templates of the cells and testbenches |
 | `meshsizer/layout/` | unit devices, tiler, routes and one floorplan per cell |
-| `meshsizer/check/` | the project's own checks, such as the cross-simulation (`make crosssim`) |
+| `meshsizer/check/` | the project's own checks: the cross-simulation (`make crosssim`) and the comparator layout's symmetry (`make symmetry`) |
 | `signoff/` | the locked specification, the sign-off configurations and the pending list |
 | `tests/` | pytest tests, `cases/` for inputs the project writes and `faults/` for planted bugs |
 | `study/` | one-off studies, such as the simulation-cost probe |

@@ -135,6 +135,38 @@ Without rshunt the Sparse solver cannot find the operating point (nodes isolated
 
 The one-integrator deck `study/simulation_cost/nan_integrator.sp` reproduces the NaN in about 9 s and is the place to start. Settling it comes before any SNDR bench is built on this deck, and it is open.
 
+## The clock generator and comparator of dsm2
+
+The stand-in's clock generator cost 875 Newton iterations per clock alone and started the runaway
+iterates, because its delay cells charged MIM capacitors through long-channel inverters. The
+`clkgen` cell of dsm2 (`doc/cells.md`) makes its gaps from gate delays instead: one slow device per
+waiting edge, at 1.73 µm and 0.3 µm wide, with no capacitor. `study/simulation_cost/clkgen_alone.py`
+runs it alone for 100 clocks with the testbench's line loads, CLK edges of 0.1 ns and
+`.tran 1n` at tt, 27 °C and 3.3 V. The figures below come from its run of 2026-12-23 on the
+schematic of `build/netlist/clkgen.spice` (30 devices). The seconds moved with the load of the
+shared machine, so compare the iterations.
+
+| case | iterations per clock | timepoints per clock | s per clock |
+|---|---|---|---|
+| reltol 3e-3, tmax 100 ns | 381 | 95 | 0.059 |
+| reltol 1e-3, tmax 100 ns | 438 | 125 | 0.073 |
+| reltol 1e-3, tmax 20 ns | 508 | 159 | 0.080 |
+| reltol 1e-4, tmax 100 ns | 1053 | 317 | 0.158 |
+
+At the probe's settings (reltol 3e-3, tmax 100 ns) that is half the stand-in generator's 790
+iterations and twice the 195 of the 26-device generator whose gaps were only 0.1 to 0.3 ns. A scratch variant of the same
+topology with every device at minimum length (gaps of about 0.1 ns, 30 fF on each line, not kept
+in the repository) took 367 iterations at reltol 1e-3 and 807 at 1e-4, so the slow stages add
+about a fifth at reltol 1e-3 and a third at 1e-4. Nearly all of the timepoints fall in the 10 ns after each CLK
+edge, while the cascade of seven stages switches.
+
+The comparator sets a tolerance of its own. At the default reltol of 1e-3 the StrongARM latch
+resolved its input only to several millivolts and the comp_tran testbench read a memory of more
+than 6 mV that disappears at 1e-4 (scratch runs of 2026-12-23, tt). So the whole-modulator
+transient cannot simply loosen reltol to save time, and at 1e-4 the clock generator alone
+already costs 0.16 s per clock, more than the 0.12 s that the plan gives the whole schematic
+transient. This is open for the modulator transient.
+
 ## Running it
 
 ```
@@ -143,6 +175,7 @@ python3 study/simulation_cost/run.py             # every case, three at a time, 
 python3 study/simulation_cost/run.py base gear   # named cases
 python3 study/simulation_cost/run.py --list      # the cases and their settings
 python3 study/simulation_cost/run.py --summary   # table from the runs on disk
+python3 study/simulation_cost/clkgen_alone.py build/sizing/clkgen.json build/netlist/clkgen.spice build/study/simulation_cost/clkgen.json
 ```
 
 Each case writes `case.sp`, `case.log`, `waves.txt` and `figures.json` into `build/study/simulation_cost/CASE/`, and the table of all cases goes to `build/study/simulation_cost/summary.md`. The script copies the kit's `.spiceinit` into each folder and sets `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1`, because the machine's `PDK` names another kit. Run `operating_point` before the others, or together with them, since its time is taken off every per-clock figure.

@@ -17,7 +17,13 @@ b2 = 1/3 of the behavioural model (`doc/model.md`) come out exactly.
 | unit capacitor, arrays, switch widths and the charge-injection minima | `size/capacitors.py` | `capacitors.json` |
 
 Every figure below comes from `make size` run on 2026-12-23 with the OTA of `build/sizing/ota.json`
-as it stands (tail 9.90 µA, input pair 50 µm × 1 µm), unless another run is named.
+as it stood then (tail 9.90 µA, input pair 50 µm × 1 µm, sized for 10 ns of non-overlap), unless
+another run is named. The clock generator later took `int1.nonoverlap_s` to 14 ns
+(`doc/cells.md`). In the `make size` run of the same day after that change the tail is 10.00 µA,
+the unit 9.61 µm (140.1 fF), Cs1 560 fF, the MIM 10,343 µm², the switch widths within 2 % of
+those below, and the budget still 81.0 dB at the typical point.
+
+The comparator, the clock generator and the DAC select are sized in `doc/cells.md`.
 
 ## Capacitors
 

@@ -70,3 +70,45 @@ The rules below were settled before the benches exist.
   in the band and are counted. `sndr_long` runs 16384 clocks with the input at bin 11.
 - `power` averages the VDD current and the magnitudes of the VREFP, VREFN and VCM currents over
   64 clocks at -6 dBFS.
+
+## comp_tran
+
+The comparator is clocked at 1.024 MHz with CK high from a quarter clock on, as P1 is, and its
+inputs are driven through int2's output as it holds in phase 1: the OTA's output resistance
+(1/gm, 12 kΩ) and the 0.20 pF that each output sees. Q and QB carry 50 fF each, the DOUT pin's
+load and the DAC select's gates. Each ngspice run is two clocks, a full-scale input (int2's
+largest swing, 0.706 V) of one sign and then a level. The control script finds the level at
+which the bit changes, after a full-scale input of each sign, by bisection over the allowed
+offset of ±59 mV in 10 steps, so the trip points are resolved to 0.12 mV. The decision time is
+then taken 1 mV past each trip point, after a full-scale input of the other sign, so that Q must
+change. If the bit is high at the lowest level or low at the highest, the deck echoes that the
+trip point is not valid and prints no memory, offset or decision time.
+
+The deck runs at reltol 1e-4. At the default of 1e-3 the latch resolves its input only to
+several mV, and the testbench read a memory of more than 6 mV that the circuit does not have.
+
+| figure | meaning |
+|---|---|
+| `trip_after_minus_mv`, `trip_after_plus_mv` | differential input at which the bit changes, after a full-scale input of each sign |
+| `memory_mv` | the difference of the two, which is the comparator's hysteresis |
+| `offset_mv` | their mean |
+| `decision_pos_ns`, `decision_neg_ns` | CK at 50 % to Q at 50 %, 1 mV past the trip point, Q rising and falling |
+| `decision_ns` | the larger of the two |
+| `static_na` | the larger supply current late in the evaluation and late in the reset of the second clock |
+
+## clkgen_tran
+
+The clock generator runs from an ideal CLK with 0.1 ns edges and drives the DAC select, whose bit
+toggles every clock 5 ns after phase 1 starts. Each phase line carries its switch gates (both
+sides) and 50 fF of wiring as capacitors, and each select line its own. The figures are read in
+clocks 3 and 4, and the gaps and delays are defined in `doc/cells.md`.
+
+| figure | meaning |
+|---|---|
+| `gap_12_ns`, `gap_21_ns` | non-overlap of the phases |
+| `gap_select_ns` | non-overlap of the reference switches against phase 1 |
+| `gap_min_ns` | the least of the three |
+| `delay_1_ns`, `delay_2_ns`, `delay_min_ns` | bottom-plate delays and the smaller |
+| `loss_1_ns`, `loss_2_ns`, `loss_max_ns` | settling time each phase gives up against half a clock, and the larger |
+| `p1_rise_ns` and the like | 10 to 90 % edges of P1 and P2 |
+| `charge_pc`, `select_charge_pc` | supply charge over one clock of the generator and of the select |

@@ -1,0 +1,156 @@
+# Cells of dsm2
+
+dsm2 is built from the cells below. Each has one SPICE subcircuit file written by
+`meshsizer.netlist` into `build/netlist/CELL.spice` and one GDS file written by the tiler into
+`build/gds/CELL.gds`. The comparator, clock generator and DAC select are signed off as cells of
+their own in `signoff/cells.toml`.
+
+| cell | contents | devices | state |
+|---|---|---|---|
+| ota | folded-cascode OTA with a common-mode control pin | 20 MOSFETs | signed off |
+| int1, int2 | integrator with its OTA, cap_cmim arrays, switches and switched-capacitor CMFB | | not built |
+| comp | StrongARM latch, inverter buffers and a set-reset latch that drives DOUT | 20 MOSFETs | signed off |
+| clkgen | non-overlapping phases P1, P1D, P2, P2D and the complements P1DB, P2DB | 30 MOSFETs | signed off |
+| dacsel | DAC select: P2D gated by the bit onto the VREFP and VREFN switches of both integrators | 16 MOSFETs | signed off |
+| bias | constant-gm bias with rppd resistor and start-up | | not built |
+| dsm2 | the modulator: both integrators, comp, clkgen, dacsel and bias | | not built |
+
+The DAC select belongs to dsm2, as the plan has it, and is drawn as a subcircuit of its own so that
+the select gates of int1 and int2 are shared. One pair of gates drives the reference switches of
+both integrators, which halves the gates that switch in every clock. Each integrator receives
+the four select lines and has no logic of its own.
+
+The device counts are those of the schematic. Every device is drawn with one finger, so the
+extraction by Magic (one device per finger) gives the same 20, 30 and 16 devices.
+
+## Pins
+
+| pin | cell | direction | description |
+|---|---|---|---|
+| CK | comp | input | P1 from clkgen. The comparator evaluates while it is high |
+| INP, INN | comp | input | int2's outputs |
+| Q, QB | comp | output | the bit and its complement. Q is DOUT of dsm2 |
+| CLK | clkgen | input | 1.024 MHz, 50 % duty cycle. Phase 1 follows CLK high |
+| P1, P2 | clkgen | output | top-plate switches (nmos) |
+| P1D, P1DB | clkgen | output | bottom-plate switches of phase 1 (transmission gates) |
+| P2D, P2DB | clkgen | output | int2's return switch, and the DAC select's inputs |
+| P2D, P2DB, Q, QB | dacsel | input | delayed phase 2 and the bit |
+| SELPP, SELPN | dacsel | output | VREFP switches (pmos, on while low) of the P and N sides: SELPP = NAND(P2D, Q), SELPN = NAND(P2D, QB) |
+| SELNP, SELNN | dacsel | output | VREFN switches (nmos, on while high): SELNP = NOR(P2DB, Q), SELNN = NOR(P2DB, QB) |
+
+DOUT is no longer a registered output. It changes once a clock, after the comparator decides in
+phase 1, so its edge follows the rising edge of P1 by the decision time: up to 10 ns at every
+corner by the `comp_decision` row, which is 4 to 8 ns on the extracted cell (table below). P1
+rises a few ns after CLK rises, by the clock generator's delays. A user reads DOUT on the falling
+edge of CLK, or on the next rising edge, and the bit is held for a whole clock.
+
+## Comparator
+
+The StrongARM latch evaluates while CK is high. Its outputs ON and OP are reset to VDD by two
+pmos devices, and its inner nodes DP and DN are joined by one pmos equalizer and recharged through
+the cross-coupled nmos devices. Two inverters buffer ON and OP, and their outputs set a
+cross-coupled latch through two nmos devices. The latch holds the bit for a whole clock and
+drives Q. There is no static current path in either phase.
+
+### Memory of the stand-in comparator
+
+The stand-in's comparator (four reset devices and a NAND latch straight on ON and OP) kept its
+previous bit for inputs up to 60 to 90 mV at tt in our scratch runs of 2026-12-23 (level sweeps
+after full-scale inputs of each sign, reltol 1e-4, not kept in the repository). The cause is the
+load on the latch's outputs. The NAND's series nmos carries a full channel on the side whose
+latch output is low and a floating one on the other, so ON and OP see gate capacitances that
+differ with the previous bit. An unequal load on the outputs of a StrongARM is an input offset,
+and here it follows the previous decision, which is a memory.
+
+The same sweeps showed two smaller effects. With the outputs reset and DP and DN recharged only
+through the cross-coupled devices, the inner nodes kept a trace of the last decision and the
+memory was 5 to 10 mV. With pmos set devices on ON and OP instead of buffers, the memory turned
+into about 5 mV of the opposite sign, because those devices turn on exactly when the latch starts
+to regenerate. Inverter buffers give both outputs the same load whatever the latch holds, and the
+equalizer resets DP and DN to the same potential. With both, the memory is at the testbench's
+resolution of 0.12 mV on the schematic and on the extracted cell.
+
+The fix costs three devices over a plain NAND latch, and dropping one inner reset device gives
+one back, so the cell has 20 devices, within the 20 that the plan allows.
+
+### Sizing
+
+`meshsizer/size/comparator.py` writes `build/sizing/comp.json`. The numbers below come from
+`make size` of 2026-12-23.
+
+- **Offset.** The loop shapes a comparator offset like quantization noise, so it costs no SNDR
+  and only moves int2's output. The behavioural model leaves 59 mV between int2's largest swing
+  (0.706 V at the largest stable input) and the OTA's range (0.765 V), and we allow that at 3
+  sigma. The kit gives 7 mV µm for the threshold of sg13_hv_nmos, so a 1 µm × 0.45 µm pair has a
+  sigma of 14.8 mV and needs no more than the 1 µm minimum width that we set.
+- **Decision time.** The pair's current discharges both sides until the latch's pmos turn on,
+  its gm integrating the input meanwhile, then the cross-coupled inverters regenerate with
+  tau = C/(gm_n + gm_p), and the buffer, the set device and the latch raise Q. Currents and
+  capacitances come from the logic sweep (`meshsizer/size/logic_sweep.py`, one ngspice run per
+  operating point) and the gm/ID tables. With 20 fF of wiring on each inner node, as the
+  extraction gives, the slowest crossing (ss, 3.0 V, 125 °C) decides a 1 mV input in 4.5 ns,
+  against the 10 ns row with a margin of 1.25. The regeneration time constant there is 0.27 ns.
+- **Kickback.** As the pair's drains fall, their gate-drain charge (3.6 fF, common mode) reaches
+  int2's outputs. In phase 1 int2 holds, so each output sees Ci2 in series with its summing node,
+  0.20 pF, and moves by 18 mV in common mode. The OTA and its CMFB restore that within the phase,
+  and the differential part is what the decision itself produces, after the input was resolved.
+- **Static current.** Zero by topology. The leakage of every device at ff and 125 °C is 0.4 nA
+  by the tables, against the 10 nA row.
+
+## Clock generator
+
+CLK and its inverse start two NOR gates, each held off by the other phase's delayed phase, so a
+phase can only rise once the other's delayed phase has fallen. Each phase then passes an
+inverter to its driver, and a third inverter delays the delayed phase. Three devices in each
+chain are slow, and only in the direction that must wait: the NOR's series pull-up, the pull-down
+of the inverter after it, and the pull-up of the delaying inverter. The other edges stay fast,
+so a phase falls promptly after CLK and the settling time that the integrators lose is small.
+There is no capacitor in the cell, and no slow node drives anything but one inverter's gate.
+
+| gap or delay | from | to |
+|---|---|---|
+| gap 1 to 2 | P1D falling at 10 % | P2 rising at 10 % |
+| gap 2 to 1 | P2D falling at 10 % | P1 rising at 10 % |
+| select gap | P1D falling at 10 %, or a select line turning off | the select line turning on, or P1 rising at 10 % |
+| delay 1, delay 2 | P1 (P2) falling at 10 % | P1D (P2D) starting to fall at 90 % |
+| loss | | half a clock minus the phase's width at 50 % |
+
+The gaps are taken between 10 % points, where every switch is already off, so any positive gap
+is a true non-overlap. We ask for 2 ns at the fastest corner so that the channel charge of the
+opening switches has left and the lines of the whole block may differ by their wiring.
+
+### Sizing
+
+`meshsizer/size/clkgen.py` writes `build/sizing/clkgen.json`. Each driver is as wide as it must
+be to move its line through 80 % of the supply in 0.6 ns at the slowest corner, with the line's
+switch gates from the capacitor sizing (both sides), the comparator's clock input on P1, the DAC
+select's inputs on P2D and P2DB, and 50 fF of wiring until the layout of dsm2 gives it. The slow
+length is then the shortest that gives the `clkgen_gap` row's 2 ns at ff, 3.6 V and -40 °C with a
+margin of 1.45, and the delaying inverter's length the shortest that gives the `clkgen_delay`
+row's 0.5 ns. Each stage delay is C V/(2 I) plus the time its input takes to reach the stage's
+switching threshold, which the square law places from the two devices' strengths. The delays
+include 8 fF of wiring on each inner node, from the cell's extraction. With 1.73 µm the sizing
+expects 2.9 ns of gap at ff and a loss of 13.0 ns of settling time at ss, 3.0 V and 125 °C.
+
+The gap and the loss work against each other. A gap of 2 ns at the fastest corner is about 5 ns
+at the slowest, and the two slow chains, the drivers and the clock inverter make up the rest of
+the loss. The OTA was first sized for 10 ns, so `int1.nonoverlap_s` and the `clkgen_loss` row
+now both stand at 14 ns, which took 1 % more tail current (9.90 to 10.00 µA). The OTA is re-sized with the bias
+in a later step.
+
+## Rows
+
+The rows are in `signoff/cells.toml` and hold at every corner of the short form, on the
+extracted cells. The sizing reads its targets from them.
+
+| row | figure | limit |
+|---|---|---|
+| comp_decision | comp_tran.decision_ns | ≤ 10 ns |
+| comp_memory | comp_tran.memory_mv | ≤ 3 mV |
+| comp_static | comp_tran.static_na | ≤ 10 nA |
+| clkgen_gap | clkgen_tran.gap_min_ns | ≥ 2 ns |
+| clkgen_delay | clkgen_tran.delay_min_ns | ≥ 0.5 ns |
+| clkgen_loss | clkgen_tran.loss_max_ns | ≤ 14 ns |
+
+The memory limit of 3 mV keeps the comparator's hysteresis under 5 % of the 60 mV at which the
+behavioural model had lost 5 dB.
