@@ -1,21 +1,12 @@
 import json
-from pathlib import Path
 
 import pytest
 
 from meshsizer.check import crosssim
 
-BUILD = Path("build")
 TYPICAL = "tt_27C_3.3V"
 CLKGEN_FIGURES = {"gap_12_ns": 1.3, "delay_1_ns": 0.65, "loss_2_ns": 3.5}
 CLKGEN_PREDICTED = {"gap_s": 1.3e-9, "delay_s": 0.65e-9, "loss_s": 3.5e-9}
-
-
-def built(path):
-    path = BUILD / path
-    if not path.exists():
-        pytest.fail(f"{path} is missing: run 'make all' before the tests")
-    return path
 
 
 # comparator rows
@@ -62,19 +53,19 @@ def test_clkgen_without_a_figure_fails(name):
 
 
 # the typical prediction
-def test_typical_prediction_is_read_from_the_sizing():
+def test_typical_prediction_is_read_from_the_sizing(build_file):
     for cell in ("comp", "clkgen"):
-        path = built(f"sizing/{cell}.json")
+        path = build_file(f"sizing/{cell}.json")
         predicted = crosssim.typical_prediction(path, TYPICAL)
         assert predicted == json.loads(path.read_text())["predicted"][TYPICAL]
         assert (predicted["corner"], predicted["temp_c"], predicted["vdd"]) == ("tt", 27, 3.3)
 
 
-def test_missing_prediction_fails(tmp_path):
-    sizing = json.loads(built("sizing/comp.json").read_text())
+def test_missing_prediction_fails(tmp_path, build_file):
+    sizing = json.loads(build_file("sizing/comp.json").read_text())
     path = tmp_path / "comp.json"
     with pytest.raises(crosssim.CrossSimError, match="no prediction at tt_125C_3.3V"):
-        crosssim.typical_prediction(built("sizing/comp.json"), "tt_125C_3.3V")
+        crosssim.typical_prediction(build_file("sizing/comp.json"), "tt_125C_3.3V")
 
     del sizing["predicted"][TYPICAL]
     path.write_text(json.dumps(sizing))
@@ -84,20 +75,20 @@ def test_missing_prediction_fails(tmp_path):
     del sizing["predicted"]
     path.write_text(json.dumps(sizing))
     with pytest.raises(crosssim.CrossSimError, match=TYPICAL):
-        crosssim.check_comp(path, built("netlist/comp.spice"), tmp_path)
+        crosssim.check_comp(path, build_file("netlist/comp.spice"), tmp_path)
 
 
 # one ngspice run of each bench on the built schematic
-def test_comp_predictions_hold_against_ngspice(tmp_path):
-    rows = crosssim.check_comp(built("sizing/comp.json"), built("netlist/comp.spice"), tmp_path)
+def test_comp_predictions_hold_against_ngspice(tmp_path, build_file):
+    rows = crosssim.check_comp(build_file("sizing/comp.json"), build_file("netlist/comp.spice"), tmp_path)
     assert [row["figure"] for row in rows] == ["decision_s"]
     for row in rows:
         assert row["pass"], row
 
 
-def test_clkgen_predictions_hold_against_ngspice(tmp_path):
-    rows = crosssim.check_clkgen(built("sizing/clkgen.json"), built("netlist/clkgen.spice"),
-                                 built("netlist/dacsel.spice"), tmp_path)
+def test_clkgen_predictions_hold_against_ngspice(tmp_path, build_file):
+    rows = crosssim.check_clkgen(build_file("sizing/clkgen.json"), build_file("netlist/clkgen.spice"),
+                                 build_file("netlist/dacsel.spice"), tmp_path)
     assert [row["figure"] for row in rows] == ["gap_s", "delay_s", "loss_s"]
     for row in rows:
         assert row["pass"], row

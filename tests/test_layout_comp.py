@@ -1,24 +1,20 @@
 """Layout of the comp cell, built from the sizing example and from a wider sizing."""
 
-import json
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from layout_checks import (Command, edited, fixtures, gates, instances, refused, region,
+                           test_every_device_is_drawn_once_at_its_size, test_every_port_is_labelled_on_metal3,
+                           test_every_row_has_a_closed_ring, test_garbled_sizing_file, test_missing_sizing_file,
+                           test_no_gate_is_drawn_outside_a_device, test_one_top_cell_named_after_the_sizing,
+                           test_pmos_in_the_well_and_all_under_thick_oxide, test_role_without_a_row)
 from meshsizer.layout import comp, layers, mirror, sizing
 from meshsizer.layout.sizing import LayoutError
 from meshsizer.layout.tiler import DEVICE_KEY
 
 EXAMPLE = Path(__file__).parent / "cases" / "comp_sizing_example.json"
-
-
-def edited(folder, change):
-    data = json.loads(EXAMPLE.read_text())
-    change(data)
-    path = folder / "edited.json"
-    path.write_text(json.dumps(data))
-    return path
 
 
 def widen(data):
@@ -28,34 +24,7 @@ def widen(data):
         device["w_um"] = widths.get(device["name"], device["w_um"])
 
 
-@pytest.fixture(scope="module", params=["example", "wide"])
-def built(request, tmp_path_factory):
-    folder = tmp_path_factory.mktemp(request.param)
-    source = EXAMPLE if request.param == "example" else edited(folder, widen)
-    output = folder / "comp.gds"
-    assert comp.main([str(source), str(output)]) == 0
-    layout = db.Layout()
-    layout.read(str(output))
-    return sizing.read(source), layout
-
-
-def region(layout, cell, pair):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*pair))).merged()
-
-
-def gates(layout, cell):
-    return (region(layout, cell, layers.GATPOLY) & region(layout, cell, layers.ACTIV)).merged()
-
-
-def instances(layout):
-    """(row cell, instance, device name) of every drawn transistor."""
-    found = []
-    for row in layout.top_cell().each_child_cell():
-        for instance in layout.cell(row).each_inst():
-            name = instance.property(DEVICE_KEY)
-            if name is not None:
-                found.append((layout.cell(row), instance, name))
-    return found
+command, built = fixtures(Command(comp.main, "comp", EXAMPLE), wide=widen)
 
 
 def mirrored(found):
@@ -74,51 +43,6 @@ def gate_centres(layout):
                 centre = gate.bbox().center() + instance.trans.disp + row.trans.disp
                 found.setdefault(name, []).append((centre.x, centre.y))
     return found
-
-
-def test_one_top_cell_named_after_the_sizing(built):
-    cell, layout = built
-    assert [top.name for top in layout.top_cells()] == [cell.name]
-
-
-def test_every_port_is_labelled_on_metal3(built):
-    cell, layout = built
-    top = layout.top_cell()
-    metal = region(layout, top, layers.METAL3)
-    found = {}
-    for shape in top.shapes(layout.layer(*layers.METAL3_TEXT)).each():
-        if shape.is_text():
-            found[shape.text.string] = shape.text.trans.disp
-    assert sorted(found) == sorted(cell.ports)
-    for name, point in found.items():
-        assert metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1, name
-
-
-def test_every_device_is_drawn_once_at_its_size(built):
-    cell, layout = built
-    drawn = {}
-    for _, instance, name in instances(layout):
-        assert name not in drawn, name
-        boxes = [gate.bbox() for gate in gates(layout, layout.cell(instance.cell_index)).each()]
-        drawn[name] = (len(boxes), sum(box.height() for box in boxes), {box.width() for box in boxes})
-    assert sorted(drawn) == sorted(device.name for device in cell.devices)
-    for device in cell.devices:
-        assert drawn[device.name] == (device.ng, round(device.w * 1000), {round(device.l * 1000)}), device.name
-
-
-def test_no_gate_is_drawn_outside_a_device(built):
-    cell, layout = built
-    assert gates(layout, layout.top_cell()).count() == sum(device.ng for device in cell.devices)
-
-
-def test_pmos_in_the_well_and_all_under_thick_oxide(built):
-    cell, layout = built
-    top = layout.top_cell()
-    oxide = region(layout, top, layers.THICK_OXIDE)
-    assert oxide.count() == 1
-    assert (region(layout, top, layers.ACTIV) - oxide).is_empty()
-    pfets = gates(layout, top) & region(layout, top, layers.NWELL)
-    assert pfets.count() == sum(device.ng for device in cell.devices if device.pmos)
 
 
 def test_input_pair_is_interdigitated_between_dummies(built):
@@ -164,40 +88,6 @@ def test_input_pair_is_inside_a_closed_ring(built):
     assert (region(layout, row, layers.GATPOLY) - inside).is_empty()
 
 
-def test_every_row_has_a_closed_ring(built):
-    cell, layout = built
-    for row in layout.top_cell().each_child_cell():
-        row_cell = layout.cell(row)
-        rings = [polygon for polygon in region(layout, row_cell, layers.ACTIV).each() if polygon.holes() == 1]
-        assert len(rings) == 1, row_cell.name
-        inside = db.Region(db.Polygon(list(rings[0].each_point_hull())))
-        assert (gates(layout, row_cell) - inside).is_empty(), row_cell.name
-
-
-def test_missing_sizing_file(tmp_path, capsys):
-    output = tmp_path / "comp.gds"
-    assert comp.main([str(tmp_path / "absent.json"), str(output)]) == 1
-    assert "missing" in capsys.readouterr().err
-    assert not output.exists()
-
-
-def test_garbled_sizing_file(tmp_path, capsys):
-    source = tmp_path / "garbled.json"
-    source.write_text('{"cell": "comp", "devices": [')
-    output = tmp_path / "comp.gds"
-    assert comp.main([str(source), str(output)]) == 1
-    assert "not valid JSON" in capsys.readouterr().err
-    assert not output.exists()
-
-
-def test_role_without_a_row(tmp_path, capsys):
-    source = edited(tmp_path, lambda data: data["devices"][0].update(role="bias"))
-    output = tmp_path / "comp.gds"
-    assert comp.main([str(source), str(output)]) == 1
-    assert "M0 (nmos, role 'bias') has no row" in capsys.readouterr().err
-    assert not output.exists()
-
-
 def test_drawn_layers_are_their_own_mirror_image(built):
     cell, layout = built
     top = layout.top_cell()
@@ -240,14 +130,10 @@ def test_sides_of_the_pair_nets():
     assert found.device_side["M18"] == found.device_side["M14"] == -found.device_side["M16"]
 
 
-def test_two_unmatched_devices_in_a_row(tmp_path, capsys):
+def test_two_unmatched_devices_in_a_row(command, tmp_path, capsys):
     def change(data):
         data["matched"] = [pair for pair in data["matched"] if pair != ["M14", "M15"]]
-    source = edited(tmp_path, change)
-    output = tmp_path / "comp.gds"
-    assert comp.main([str(source), str(output)]) == 1
-    assert "holds the unmatched devices M14, M15" in capsys.readouterr().err
-    assert not output.exists()
+    refused(command, edited(EXAMPLE, tmp_path, change), tmp_path, capsys, "holds the unmatched devices M14, M15")
 
 
 def test_net_paired_twice(tmp_path):
@@ -256,4 +142,4 @@ def test_net_paired_twice(tmp_path):
             if device["name"] == "M4":
                 device["source"] = "SN"
     with pytest.raises(LayoutError, match="no mirror image"):
-        comp.build(sizing.read(edited(tmp_path, change)))
+        comp.build(sizing.read(edited(EXAMPLE, tmp_path, change)))

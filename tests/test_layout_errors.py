@@ -1,23 +1,15 @@
 """What the ota layout command says about sizing files and kits that it cannot use."""
 
-import json
 from pathlib import Path
 
 import pytest
 
+from layout_checks import edited
 from meshsizer.kit import KitError
 from meshsizer.layout import ota, pcells, sizing
 from meshsizer.layout.sizing import LayoutError
 
 EXAMPLE = Path(__file__).parent / "cases" / "ota_sizing_example.json"
-
-
-def edited(folder, change):
-    data = json.loads(EXAMPLE.read_text())
-    change(data)
-    path = folder / "edited.json"
-    path.write_text(json.dumps(data))
-    return path
 
 
 def test_missing_sizing_file(tmp_path):
@@ -33,7 +25,7 @@ def test_garbled_sizing_file(tmp_path):
 
 
 def test_device_without_width(tmp_path):
-    path = edited(tmp_path, lambda data: data["devices"][3].pop("w_um"))
+    path = edited(EXAMPLE, tmp_path, lambda data: data["devices"][3].pop("w_um"))
     with pytest.raises(LayoutError, match="M3 .* has no w_um"):
         sizing.read(path)
 
@@ -43,17 +35,17 @@ def test_finger_the_pcell_would_draw_broken(tmp_path, width, fingers):
     def change(data):
         data["devices"][0].update(w_um=width, ng=fingers)
     with pytest.raises(LayoutError, match="finger width"):
-        sizing.read(edited(tmp_path, change))
+        sizing.read(edited(EXAMPLE, tmp_path, change))
 
 
 def test_unknown_model(tmp_path):
-    path = edited(tmp_path, lambda data: data["devices"][0].update(model="sg13_lv_pmos"))
+    path = edited(EXAMPLE, tmp_path, lambda data: data["devices"][0].update(model="sg13_lv_pmos"))
     with pytest.raises(LayoutError, match="no PCell"):
         sizing.read(path)
 
 
 def test_pair_naming_an_absent_device(tmp_path):
-    path = edited(tmp_path, lambda data: data["matched"].append(["M1", "M99"]))
+    path = edited(EXAMPLE, tmp_path, lambda data: data["matched"].append(["M1", "M99"]))
     with pytest.raises(LayoutError, match="no device M99"):
         sizing.read(path)
 

@@ -5,25 +5,10 @@ import pytest
 
 from meshsizer.netlist import render
 
-DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+)u l=(\S+)u ng=(\d+)$")
 
 
-def read_back(path):
-    lines = path.read_text().splitlines()
-    subcircuits = [line.split() for line in lines if line.lower().startswith(".subckt")]
-    devices = {}
-    for line in lines:
-        match = DEVICE.match(line)
-        if match:
-            name, drain, gate, source, bulk, model, width, length, fingers = match.groups()
-            devices[name] = (drain, gate, source, bulk, model, float(width), float(length), int(fingers))
-        elif line and not line.startswith(("*", ".")):
-            pytest.fail(f"unread netlist line: {line}")
-    return subcircuits, devices
-
-
-def test_netlist_reads_back_as_sized(sizing, netlist_path):
-    subcircuits, devices = read_back(netlist_path)
+def test_netlist_reads_back_as_sized(sizing, netlist_path, read_netlist):
+    subcircuits, devices = read_netlist(netlist_path)
     assert len(subcircuits) == 1
     assert subcircuits[0][1] == "ota"
     assert subcircuits[0][2:] == sizing["ports"]

@@ -3,43 +3,19 @@ import re
 import tomllib
 from pathlib import Path
 
-import jinja2
 import pytest
 
 from meshsizer import kit
 from meshsizer.netlist import render
 
-BUILD = Path("build")
-DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+)u l=(\S+)u ng=(\d+)$")
 COUNTS = {"comp": 20, "clkgen": 30, "dacsel": 16}
 BENCHES = {"comp_tran": "comp", "clkgen_tran": "clkgen"}
 
 
-def built(path):
-    path = BUILD / path
-    if not path.exists():
-        pytest.fail(f"{path} is missing: run 'make all' before the tests")
-    return path
-
-
-def read_back(path):
-    lines = path.read_text().splitlines()
-    subcircuits = [line.split() for line in lines if line.lower().startswith(".subckt")]
-    devices = {}
-    for line in lines:
-        match = DEVICE.match(line)
-        if match:
-            name, drain, gate, source, bulk, model, width, length, fingers = match.groups()
-            devices[name] = (drain, gate, source, bulk, model, float(width), float(length), int(fingers))
-        elif line and not line.startswith(("*", ".")):
-            pytest.fail(f"unread netlist line: {line}")
-    return subcircuits, devices
-
-
 @pytest.mark.parametrize("cell", sorted(COUNTS))
-def test_cell_netlist_reads_back_as_sized(cell):
-    sizing = json.loads(built(f"sizing/{cell}.json").read_text())
-    subcircuits, devices = read_back(built(f"netlist/{cell}.spice"))
+def test_cell_netlist_reads_back_as_sized(cell, build_file, read_netlist):
+    sizing = json.loads(build_file(f"sizing/{cell}.json").read_text())
+    subcircuits, devices = read_netlist(build_file(f"netlist/{cell}.spice"))
     assert len(subcircuits) == 1
     assert subcircuits[0][1] == cell
     assert subcircuits[0][2:] == sizing["ports"]
@@ -54,13 +30,13 @@ def test_cell_netlist_reads_back_as_sized(cell):
 
 
 @pytest.mark.parametrize("cell", sorted(COUNTS))
-def test_cell_netlist_has_no_multiplier(cell):
-    assert not re.search(r"\bm\s*=", built(f"netlist/{cell}.spice").read_text(), re.I)
+def test_cell_netlist_has_no_multiplier(cell, build_file):
+    assert not re.search(r"\bm\s*=", build_file(f"netlist/{cell}.spice").read_text(), re.I)
 
 
 @pytest.mark.parametrize("cell", sorted(COUNTS))
-def test_every_port_is_connected_and_matches_the_signoff(cell):
-    sizing = json.loads(built(f"sizing/{cell}.json").read_text())
+def test_every_port_is_connected_and_matches_the_signoff(cell, build_file):
+    sizing = json.loads(build_file(f"sizing/{cell}.json").read_text())
     nets = {device[terminal] for device in sizing["devices"] for terminal in ("drain", "gate", "source", "bulk")}
     assert set(sizing["ports"]) <= nets
     with open("signoff/cells.toml", "rb") as handle:
@@ -70,16 +46,16 @@ def test_every_port_is_connected_and_matches_the_signoff(cell):
 
 
 @pytest.mark.parametrize("bench", sorted(BENCHES))
-def test_built_bench_has_its_title_first_and_no_include(bench):
-    lines = built(f"benches/{bench}.sp").read_text().splitlines()
+def test_built_bench_has_its_title_first_and_no_include(bench, build_file):
+    lines = build_file(f"benches/{bench}.sp").read_text().splitlines()
     assert lines[0].startswith(f"{bench}:")
     assert not any(line.lower().startswith((".include", ".lib")) for line in lines)
     assert lines[-1] == ".end"
 
 
 @pytest.mark.parametrize("bench", sorted(BENCHES))
-def test_bench_renders_alone_and_standalone(bench, tmp_path):
-    sizing_path = built(f"sizing/{BENCHES[bench]}.json")
+def test_bench_renders_alone_and_standalone(bench, tmp_path, build_file):
+    sizing_path = build_file(f"sizing/{BENCHES[bench]}.json")
     plain = render.bench(bench, sizing_path, tmp_path / "plain.sp")
     lines = Path(plain).read_text().splitlines()
     assert lines[0].startswith(f"{bench}:")
@@ -95,8 +71,8 @@ def test_bench_renders_alone_and_standalone(bench, tmp_path):
     assert ".temp 27" in lines and ".param vdd=3.3" in lines
 
 
-def test_bench_without_its_figures_fails(tmp_path):
-    sizing = json.loads(built("sizing/comp.json").read_text())
+def test_bench_without_its_figures_fails(tmp_path, build_file):
+    sizing = json.loads(build_file("sizing/comp.json").read_text())
     del sizing["bench"]["search_span_v"]
     path = tmp_path / "comp.json"
     path.write_text(json.dumps(sizing))
@@ -104,8 +80,8 @@ def test_bench_without_its_figures_fails(tmp_path):
         render.bench("comp_tran", path, tmp_path / "comp_tran.sp")
 
 
-def test_cell_without_its_ports_fails(tmp_path):
-    sizing = json.loads(built("sizing/dacsel.json").read_text())
+def test_cell_without_its_ports_fails(tmp_path, build_file):
+    sizing = json.loads(build_file("sizing/dacsel.json").read_text())
     del sizing["ports"]
     path = tmp_path / "dacsel.json"
     path.write_text(json.dumps(sizing))

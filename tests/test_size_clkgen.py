@@ -6,39 +6,15 @@ import pytest
 
 from meshsizer.size import clkgen
 
-BUILD = Path("build")
 DESIGN = "design/dsm2.toml"
 ROWS = Path("signoff/cells.toml")
 FIGURES = ("gap_s", "delay_s", "loss_s", "edge_s")
 
 
-def built(path):
-    path = BUILD / path
-    if not path.exists():
-        pytest.fail(f"{path} is missing: run 'make all' before the tests")
-    return path
-
-
-class Remembered:
-    """A gm/ID table that keeps every lookup, because each one rebuilds its interpolators and the sizing repeats them."""
-
-    def __init__(self, table):
-        self.table = table
-        self.values = {}
-
-    def at_vgs(self, *args):
-        if args not in self.values:
-            self.values[args] = self.table.at_vgs(*args)
-        return self.values[args]
-
-
 @pytest.fixture(scope="module")
-def inputs():
-    paths = [built(path) for path in ("sizing/capacitors.json", "sizing/comp.json", "sizing/dacsel.json",
-                                      "sizing/logic_sweep.json", "gmid")]
-    found = list(clkgen.read_inputs(DESIGN, ROWS, *paths))
-    found[-1] = {kind: Remembered(table) for kind, table in found[-1].items()}
-    return found
+def inputs(stage_inputs):
+    return stage_inputs(clkgen, "sizing/capacitors.json", "sizing/comp.json", "sizing/dacsel.json",
+                        "sizing/logic_sweep.json", "gmid")
 
 
 @pytest.fixture(scope="module")
@@ -47,8 +23,8 @@ def base(inputs):
 
 
 @pytest.fixture(scope="module")
-def sizing():
-    return json.loads(built("sizing/clkgen.json").read_text())
+def sizing(build_file):
+    return json.loads(build_file("sizing/clkgen.json").read_text())
 
 
 def sized(inputs, limits=None, **changes):
@@ -160,27 +136,16 @@ def test_built_generator(sizing, inputs):
 
 
 # inputs
-def rows_without(tmp_path, name, key=None):
-    """The project rows with one row removed, or with one key of it renamed."""
-    blocks = ROWS.read_text().split("\n[[")
-    for index, block in enumerate(blocks):
-        if f'name = "{name}"' in block:
-            blocks[index] = block.replace(f"\n{key} =", f"\nunused_{key} =") if key else "unused]]"
-    path = tmp_path / "cells.toml"
-    path.write_text("\n[[".join(blocks))
-    return path
-
-
 @pytest.mark.parametrize("name", ["clkgen_gap", "clkgen_delay", "clkgen_loss"])
-def test_rows_without_a_clkgen_row_fail(tmp_path, name):
+def test_rows_without_a_clkgen_row_fail(rows_without, name):
     with pytest.raises(clkgen.SizingError, match=f"no row {name}"):
-        clkgen.read_inputs(DESIGN, rows_without(tmp_path, name), *["build/absent.json"] * 5)
+        clkgen.read_inputs(DESIGN, rows_without(name), *["build/absent.json"] * 5)
 
 
 @pytest.mark.parametrize("name, bound", [("clkgen_gap", "min"), ("clkgen_loss", "max")])
-def test_row_without_its_bound_fails(tmp_path, name, bound):
+def test_row_without_its_bound_fails(rows_without, name, bound):
     with pytest.raises(clkgen.SizingError, match=f"{name} .* has no {bound}"):
-        clkgen.read_inputs(DESIGN, rows_without(tmp_path, name, bound), *["build/absent.json"] * 5)
+        clkgen.read_inputs(DESIGN, rows_without(name, bound), *["build/absent.json"] * 5)
 
 
 def test_design_without_nonoverlap_fails(tmp_path):

@@ -8,43 +8,19 @@ import pytest
 from meshsizer import kit
 from meshsizer.size import comparator
 
-BUILD = Path("build")
 DESIGN = "design/dsm2.toml"
 ROWS = Path("signoff/cells.toml")
 
 
-def built(path):
-    path = BUILD / path
-    if not path.exists():
-        pytest.fail(f"{path} is missing: run 'make all' before the tests")
-    return path
-
-
-class Remembered:
-    """A gm/ID table that keeps every lookup, because each one rebuilds its interpolators and the sizing repeats them."""
-
-    def __init__(self, table):
-        self.table = table
-        self.values = {}
-
-    def at_vgs(self, *args):
-        if args not in self.values:
-            self.values[args] = self.table.at_vgs(*args)
-        return self.values[args]
+@pytest.fixture(scope="module")
+def inputs(stage_inputs):
+    return stage_inputs(comparator, "model/dsm2.json", "sizing/capacitors.json", "sizing/ota.json",
+                        "sizing/logic_sweep.json", "gmid")
 
 
 @pytest.fixture(scope="module")
-def inputs():
-    paths = [built(path) for path in ("model/dsm2.json", "sizing/capacitors.json", "sizing/ota.json",
-                                      "sizing/logic_sweep.json", "gmid")]
-    found = list(comparator.read_inputs(DESIGN, ROWS, *paths))
-    found[-1] = {kind: Remembered(table) for kind, table in found[-1].items()}
-    return found
-
-
-@pytest.fixture(scope="module")
-def sizing():
-    return json.loads(built("sizing/comp.json").read_text())
+def sizing(build_file):
+    return json.loads(build_file("sizing/comp.json").read_text())
 
 
 def sized(inputs, targets=None, limits=None, ota=None):
@@ -177,26 +153,15 @@ def test_ota_without_gm_fails(inputs, predicted):
 
 
 # inputs
-def rows_without(tmp_path, name, key=None):
-    """The project rows with one row removed, or with one key of it renamed."""
-    blocks = ROWS.read_text().split("\n[[")
-    for index, block in enumerate(blocks):
-        if f'name = "{name}"' in block:
-            blocks[index] = block.replace(f"\n{key} =", f"\nunused_{key} =") if key else "unused]]"
-    path = tmp_path / "cells.toml"
-    path.write_text("\n[[".join(blocks))
-    return path
-
-
 @pytest.mark.parametrize("name", ["comp_decision", "comp_memory", "comp_static"])
-def test_rows_without_a_comparator_row_fail(tmp_path, name):
+def test_rows_without_a_comparator_row_fail(rows_without, name):
     with pytest.raises(comparator.SizingError, match=f"no row {name}"):
-        comparator.read_inputs(DESIGN, rows_without(tmp_path, name), *["build/absent.json"] * 5)
+        comparator.read_inputs(DESIGN, rows_without(name), *["build/absent.json"] * 5)
 
 
-def test_row_without_its_bound_fails(tmp_path):
+def test_row_without_its_bound_fails(rows_without):
     with pytest.raises(comparator.SizingError, match="comp_decision with a max"):
-        comparator.read_inputs(DESIGN, rows_without(tmp_path, "comp_decision", "max"), *["build/absent.json"] * 5)
+        comparator.read_inputs(DESIGN, rows_without("comp_decision", "max"), *["build/absent.json"] * 5)
 
 
 def test_design_without_a_comparator_key_fails(tmp_path):

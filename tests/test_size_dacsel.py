@@ -1,13 +1,11 @@
 import copy
 import json
-from pathlib import Path
 
 import pytest
 
 from meshsizer import spec
 from meshsizer.size import dacsel, stages
 
-BUILD = Path("build")
 KEYS = {"clkgen": ("fast_nmos_length_um", "fast_pmos_length_um", "min_width_um", "slowest", "edge_s", "wire_cap_f")}
 DESIGN = spec.load("design/dsm2.toml", KEYS)
 SETTINGS = DESIGN["clkgen"]
@@ -19,13 +17,6 @@ def fixed_design():
     targets["clkgen"].update(wire_cap_f=50e-15, edge_s=0.6e-9, min_width_um=0.3,
                              slowest={"corner": "ss", "temp_c": 125, "vdd": 3.0})
     return targets
-
-
-def built(path):
-    path = BUILD / path
-    if not path.exists():
-        pytest.fail(f"{path} is missing: run 'make all' before the tests")
-    return path
 
 
 class Flat:
@@ -42,13 +33,13 @@ class Flat:
 
 
 @pytest.fixture(scope="module")
-def capacitors():
-    return json.loads(built("sizing/capacitors.json").read_text())
+def capacitors(build_file):
+    return json.loads(build_file("sizing/capacitors.json").read_text())
 
 
 @pytest.fixture(scope="module")
-def sizing():
-    return json.loads(built("sizing/dacsel.json").read_text())
+def sizing(build_file):
+    return json.loads(build_file("sizing/dacsel.json").read_text())
 
 
 def gates(sizing):
@@ -90,11 +81,11 @@ def test_narrow_load_takes_the_minimum_width(capacitors):
     assert {device["w_um"] for device in result["devices"]} == {0.3}
 
 
-def test_built_select(sizing, capacitors):
+def test_built_select(sizing, capacitors, build_file):
     assert sizing["ports"] == ["VDD", "VSS", "P2D", "P2DB", "Q", "QB", "SELPP", "SELPN", "SELNP", "SELNN"]
     assert len(sizing["devices"]) == 16
     assert len({device["name"] for device in sizing["devices"]}) == 16
-    devices = stages.Devices(built("sizing/logic_sweep.json"))
+    devices = stages.Devices(build_file("sizing/logic_sweep.json"))
     slowest = (SETTINGS["slowest"]["corner"], SETTINGS["slowest"]["temp_c"], SETTINGS["slowest"]["vdd"])
     switches = {switch["name"]: switch for switch in capacitors["switches"]}
     for output, kind, _, _, switch_kind, roles in dacsel.GATES:

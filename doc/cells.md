@@ -154,3 +154,47 @@ extracted cells. The sizing reads its targets from them.
 
 The memory limit of 3 mV keeps the comparator's hysteresis under 5 % of the 60 mV at which the
 behavioural model had lost 5 dB.
+
+## Measured
+
+The table below comes from the short sign-off (`signoff run signoff/dsm2.toml`) that `.ci/run`
+ran on a clean clone on 2026-12-23, on the rc-extracted cells. Every row was met.
+
+| corner | decision (ns) | memory (mV) | static (nA) | smallest gap (ns) | smallest delay (ns) | loss (ns) |
+|---|---|---|---|---|---|---|
+| tt, 3.3 V, 27 °C | 3.20 | 0.11 | 1.19 | 3.13 | 1.40 | 7.61 |
+| ss, 3.0 V, 125 °C | 4.93 | 0.11 | 1.69 | 5.01 | 2.49 | 12.49 |
+| ff, 3.6 V, -40 °C | 2.27 | 0.11 | 0.85 | 2.25 | 0.90 | 5.08 |
+| sf, 3.0 V, -40 °C | 2.86 | 0.11 | 0.94 | 2.77 | 1.25 | 6.61 |
+| fs, 3.6 V, 125 °C | 3.92 | 0.11 | 1.83 | 3.93 | 1.72 | 9.56 |
+
+A memory of 0.11 mV is one step of the testbench's bisection, so the memory is at most that. The
+extracted comparator's offset is 0.0 mV at tt (`signoff sim signoff/dsm2.toml comp_tran --corner
+tt`, 2026-12-23). Before its layout was drawn mirror-symmetric it was 34 mV, because CK coupled
+1.3 fF into ON and 0.13 fF into OP. `make symmetry` now holds every coupling of the pair nets in
+the extraction to its partner's within 0.1 fF or 2 %, and `make test` runs it.
+
+The cross-simulation (`make crosssim`, 2026-12-23) holds the schematic predictions at tt against
+the testbenches on the schematic:
+
+| figure | predicted | simulated |
+|---|---|---|
+| comparator decision | 1.86 ns | 1.94 ns |
+| gap 1 to 2 | 1.20 ns | 1.33 ns |
+| delay 1 | 0.65 ns | 0.65 ns |
+| loss of phase 2 | 3.60 ns | 3.55 ns |
+
+The schematic has none of the wiring, so its gaps are about half those of the extracted cell.
+The sizing adds 8 fF on each inner node of the clock generator and 20 fF on each of the
+comparator's, as the extraction gives, before it compares with the rows.
+
+### Crossings
+
+`make crossings` of 2026-12-23 ran the shortest testbench of each built cell, extracted, at slow
+and cold (ss, 3.0 V, -40 °C) and at fast and hot at 3.0 V (ff, 125 °C). Every row held, so no
+crossing became a corner of its own.
+
+| crossing | ota gain (dB) | decision (ns) | memory (mV) | smallest gap (ns) | smallest delay (ns) | loss (ns) |
+|---|---|---|---|---|---|---|
+| ss, 3.0 V, -40 °C | 92.7 | 3.32 | 0.11 | 2.92 | 1.39 | 7.39 |
+| ff, 3.0 V, 125 °C | 86.4 | 3.76 | 0.00 | 4.72 | 2.03 | 10.29 |
