@@ -72,3 +72,14 @@ def rows(path):
     if not found:
         raise SpecError(f"{path} has no [[spec]] rows")
     return found
+
+
+def row_limits(path, wanted):
+    """The bound of each wanted row, {key: (row, "min" or "max")}, as {key: limit}."""
+    found = rows(path)
+    limits = {}
+    for key, (name, bound) in wanted.items():
+        if name not in found or bound not in found[name]:
+            raise SpecError(f"{path} has no row {name} with a {bound}")
+        limits[key] = found[name][bound]
+    return limits

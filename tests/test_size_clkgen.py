@@ -144,7 +144,7 @@ def test_rows_without_a_clkgen_row_fail(rows_without, name):
 
 @pytest.mark.parametrize("name, bound", [("clkgen_gap", "min"), ("clkgen_loss", "max")])
 def test_row_without_its_bound_fails(rows_without, name, bound):
-    with pytest.raises(clkgen.SizingError, match=f"{name} .* has no {bound}"):
+    with pytest.raises(clkgen.SizingError, match=f"no row {name} with a {bound}"):
         clkgen.read_inputs(DESIGN, rows_without(name, bound), *["build/absent.json"] * 5)
 
 

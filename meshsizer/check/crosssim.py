@@ -32,16 +32,6 @@ def compare(name, predicted, simulated):
     return {"figure": name, "predicted": predicted, "simulated": simulated, "error": error, "pass": passed}
 
 
-def simulate_ota(sizing_path, netlist_path, run_folder, corner="tt", temp=27, vdd=3.3):
-    deck = Path(run_folder) / "ota_ac.sp"
-    render.bench(
-        "ota_ac", sizing_path, deck,
-        standalone=True, models=kit.mos_lib(corner), cell_netlist=Path(netlist_path).resolve(), temp=temp, vdd=vdd,
-    )
-    text = ngspice.run(deck.read_text(), run_folder, name="ota_ac")
-    return ngspice.figures(text)
-
-
 def rows_for_ota(sizing, figures):
     predicted = sizing["predicted"]
     return [
@@ -55,7 +45,7 @@ def check_ota(sizing_path, netlist_path, run_folder):
     sizing = render.read_sizing(sizing_path)
     if "predicted" not in sizing:
         raise CrossSimError(f"{sizing_path} holds no predicted figures")
-    figures = simulate_ota(sizing_path, netlist_path, run_folder)
+    figures = simulate_cell("ota_ac", sizing_path, {"cell_netlist": netlist_path}, run_folder)
     return rows_for_ota(sizing, figures)
 
 

@@ -152,3 +152,8 @@ class Table:
 
 def load(folder, device, kit_name="ihp-sg13g2"):
     return Table(Path(folder) / f"{device}.npz", kit_name)
+
+
+def load_devices(folder, kit_targets):
+    """The tables of the kit's nmos and pmos, keyed "nmos" and "pmos"."""
+    return {kind: load(folder, kit_targets[kind], kit_targets["name"]) for kind in ("nmos", "pmos")}

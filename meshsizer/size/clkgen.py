@@ -8,13 +8,13 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from meshsizer import sizing_file, spec
-from meshsizer.gmid.lookup import load as load_table
+from meshsizer.gmid.lookup import load_devices
 from meshsizer.size import stages
 
 CLKGEN_KEYS = ("slow_width_um", "slow_lengths_um", "fast_nmos_length_um", "fast_pmos_length_um", "min_width_um",
                "clock_inverter_width_um", "gap_margin", "loss_margin", "fastest", "slowest", "edge_s", "clock_edge_s", "wire_cap_f",
                "node_wire_cap_f", "loads")
-ROWS = {"gap": "clkgen_gap", "delay": "clkgen_delay", "loss": "clkgen_loss"}
+ROWS = {"gap": ("clkgen_gap", "min"), "delay": ("clkgen_delay", "min"), "loss": ("clkgen_loss", "max")}
 PHASES = ("P1", "P1D", "P1DB", "P2", "P2D", "P2DB")
 
 
@@ -25,20 +25,13 @@ class SizingError(RuntimeError):
 def read_inputs(design_path, rows_path, capacitors_path, comp_path, dacsel_path, sweep_path, tables_path):
     try:
         targets = spec.load(design_path, {"clkgen": CLKGEN_KEYS, "int1": ("nonoverlap_s",), "logic": ("points",)})
-        rows = spec.rows(rows_path)
+        limits = spec.row_limits(rows_path, ROWS)
     except spec.SpecError as error:
         raise SizingError(str(error)) from None
-    limits = {}
-    for key, name in ROWS.items():
-        if name not in rows:
-            raise SizingError(f"{rows_path} has no row {name}")
-        limits[key] = rows[name].get("min" if key in ("gap", "delay") else "max")
-        if limits[key] is None:
-            raise SizingError(f"row {name} in {rows_path} has no {'min' if key in ('gap', 'delay') else 'max'}")
     capacitors = sizing_file.read_json(capacitors_path, ("switches",), SizingError)
     comp = sizing_file.read(comp_path, SizingError)
     dacsel = sizing_file.read(dacsel_path, SizingError)
-    tables = {"nmos": load_table(tables_path, targets["kit"]["nmos"]), "pmos": load_table(tables_path, targets["kit"]["pmos"])}
+    tables = load_devices(tables_path, targets["kit"])
     return targets, limits, capacitors, comp, dacsel, stages.Devices(sweep_path), tables
 
 

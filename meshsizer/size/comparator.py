@@ -6,7 +6,7 @@ import math
 from pathlib import Path
 
 from meshsizer import kit, sizing_file, spec
-from meshsizer.gmid.lookup import load as load_table
+from meshsizer.gmid.lookup import load_devices
 from meshsizer.size import stages
 
 COMPARATOR_KEYS = ("length_um", "pmos_length_um", "min_width_um", "pair_width_min_um", "tail_ratio", "cross_nmos_ratio",
@@ -24,18 +24,13 @@ class SizingError(RuntimeError):
 def read_inputs(design_path, rows_path, model_path, capacitors_path, ota_path, sweep_path, tables_path):
     try:
         targets = spec.load(design_path, {"comparator": COMPARATOR_KEYS, "capacitors": ("top_plate_parasitic_f",)})
-        rows = spec.rows(rows_path)
+        limits = spec.row_limits(rows_path, ROWS)
     except spec.SpecError as error:
         raise SizingError(str(error)) from None
-    limits = {}
-    for key, (name, bound) in ROWS.items():
-        if name not in rows or bound not in rows[name]:
-            raise SizingError(f"{rows_path} has no row {name} with a {bound}")
-        limits[key] = rows[name][bound]
     model = sizing_file.read_json(model_path, ("peak_swing_v", "allowed_swing_v"), SizingError)
     capacitors = sizing_file.read_json(capacitors_path, ("capacitance_f",), SizingError)
     ota = sizing_file.read(ota_path, SizingError)
-    tables = {"nmos": load_table(tables_path, targets["kit"]["nmos"]), "pmos": load_table(tables_path, targets["kit"]["pmos"])}
+    tables = load_devices(tables_path, targets["kit"])
     return targets, limits, model, capacitors, ota, stages.Devices(sweep_path), tables
 
 
@@ -220,7 +215,7 @@ def size(targets, limits, model, capacitors, ota, devices, tables):
     static = leakage(cell, tables, at_hot)
     if static > limits["static"] * 1e-9:
         raise SizingError(f"predicted leakage {static * 1e9:.2f} nA is over the {limits['static']} nA row")
-    typical = (("tt", targets["temperature"]["typ_c"], targets["supply"]["vdd_typ"]))
+    typical = ("tt", targets["temperature"]["typ_c"], targets["supply"]["vdd_typ"])
     kick = kickback(targets, cell, capacitors, ota, devices, typical)
     gm = ota.get("predicted", {}).get("gm_s")
     if not gm or gm <= 0:

@@ -8,7 +8,7 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from meshsizer import spec
-from meshsizer.gmid.lookup import load as load_table
+from meshsizer.gmid.lookup import load_devices
 
 CORNER, TEMP = "tt", 27
 
@@ -207,10 +207,7 @@ def size(targets, tables):
 
 def write(design_path, tables_folder, output):
     targets = spec.load(design_path)
-    tables = {
-        "nmos": load_table(tables_folder, targets["kit"]["nmos"]),
-        "pmos": load_table(tables_folder, targets["kit"]["pmos"]),
-    }
+    tables = load_devices(tables_folder, targets["kit"])
     sizing = size(targets, tables)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(json.dumps(sizing, indent=2) + "\n")

@@ -179,7 +179,7 @@ the testbenches on the schematic:
 
 | figure | predicted | simulated |
 |---|---|---|
-| comparator decision | 1.86 ns | 1.94 ns |
+| comparator decision | 1.22 ns | 1.45 ns |
 | gap 1 to 2 | 1.20 ns | 1.33 ns |
 | delay 1 | 0.65 ns | 0.65 ns |
 | loss of phase 2 | 3.60 ns | 3.55 ns |
