@@ -15,10 +15,16 @@ LOGIC_SWEEP := $(BUILD)/sizing/logic_sweep.json
 COMP := $(BUILD)/sizing/comp.json
 DACSEL := $(BUILD)/sizing/dacsel.json
 CLKGEN := $(BUILD)/sizing/clkgen.json
+INTEGRATORS := $(BUILD)/sizing/int1.json $(BUILD)/sizing/int2.json
+MODULATOR := $(BUILD)/sizing/dsm2.json
+LIMITS := signoff/dsm2.limits.toml
 ROWS := signoff/cells.toml
 CELLS := ota comp clkgen dacsel
-NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
-BENCHES := $(BUILD)/benches/ota_ac.sp $(BUILD)/benches/comp_tran.sp $(BUILD)/benches/clkgen_tran.sp
+SCHEMATICS := int1 int2 dsm2
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
+MODULATOR_BENCHES := sndr settle power
+BENCHES := $(BUILD)/benches/ota_ac.sp $(BUILD)/benches/comp_tran.sp $(BUILD)/benches/clkgen_tran.sp \
+  $(MODULATOR_BENCHES:%=$(BUILD)/benches/%.sp)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 
 # The Python packages are installed once, so that a fresh machine needs only 'make'. The stamp
@@ -38,7 +44,7 @@ $(INSTALLED):
 	$(MAKE) install
 
 tables: $(TABLES)
-size: $(SIZING) $(CAPACITORS) $(COMP) $(DACSEL) $(CLKGEN)
+size: $(SIZING) $(CAPACITORS) $(COMP) $(DACSEL) $(CLKGEN) $(INTEGRATORS) $(MODULATOR)
 netlist: $(NETLISTS) $(BENCHES)
 gds: $(GDS)
 
@@ -94,6 +100,14 @@ $(DACSEL): $(DESIGN) $(CAPACITORS) $(LOGIC_SWEEP) meshsizer/size/dacsel.py meshs
 $(CLKGEN): $(DESIGN) $(ROWS) $(CAPACITORS) $(COMP) $(DACSEL) $(LOGIC_SWEEP) $(TABLES) meshsizer/size/clkgen.py meshsizer/size/stages.py | $(INSTALLED)
 	$(PYTHON) -m meshsizer.size.clkgen $(DESIGN) $(ROWS) $(CAPACITORS) $(COMP) $(DACSEL) $(LOGIC_SWEEP) $(BUILD)/gmid $@
 
+$(INTEGRATORS) &: $(DESIGN) $(CAPACITORS) meshsizer/size/integrators.py | $(INSTALLED)
+	$(PYTHON) -m meshsizer.size.integrators $(DESIGN) $(CAPACITORS) $(BUILD)/sizing
+
+$(MODULATOR): $(DESIGN) $(LIMITS) $(MODEL) $(SIZING) $(INTEGRATORS) $(COMP) $(CLKGEN) $(DACSEL) meshsizer/size/modulator.py | $(INSTALLED)
+	$(PYTHON) -m meshsizer.size.modulator $(DESIGN) $(LIMITS) $(MODEL) $(BUILD)/sizing $@
+
+$(BUILD)/netlist/int1.spice $(BUILD)/netlist/int2.spice: meshsizer/netlist/templates/integrator.spice.j2
+
 $(BUILD)/netlist/%.spice: $(BUILD)/sizing/%.json meshsizer/netlist/templates/%.spice.j2 | $(INSTALLED)
 	$(PYTHON) -m meshsizer.netlist.render $< $@
 
@@ -105,6 +119,10 @@ $(BUILD)/benches/comp_tran.sp: $(COMP) meshsizer/netlist/templates/comp_tran.sp.
 
 $(BUILD)/benches/clkgen_tran.sp: $(CLKGEN) meshsizer/netlist/templates/clkgen_tran.sp.j2 | $(INSTALLED)
 	$(PYTHON) -m meshsizer.netlist.render $< $@ --bench clkgen_tran
+
+$(MODULATOR_BENCHES:%=$(BUILD)/benches/%.sp): $(BUILD)/benches/%.sp: $(MODULATOR) meshsizer/netlist/templates/%.sp.j2 \
+  meshsizer/netlist/templates/dsm2_sources.sp.j2 | $(INSTALLED)
+	$(PYTHON) -m meshsizer.netlist.render $< $@ --bench $*
 
 $(BUILD)/gds/%.gds: $(BUILD)/sizing/%.json $(wildcard meshsizer/layout/*.py) | $(INSTALLED)
 	$(PYTHON) -m meshsizer.layout.$* $< $@
@@ -124,8 +142,8 @@ crosssim-clkgen: $(CLKGEN) $(BUILD)/netlist/clkgen.spice $(BUILD)/netlist/dacsel
 	$(PYTHON) -m meshsizer.check.crosssim clkgen $(CLKGEN) $(BUILD)/netlist/clkgen.spice $(BUILD)/netlist/dacsel.spice $(BUILD)/reports/crosssim_clkgen.json --runs $(BUILD)/runs/crosssim/clkgen
 
 # each cell's shortest testbench at the crossings that the ranges allow, once, outside CI: slow
-# and cold, fast and hot at 3.0 V (these cells hold no passives, so no passive crossing bears on them)
-CROSSING_BENCHES := ota_ac comp_tran clkgen_tran
+# and cold, fast and hot at 3.0 V. The integrators hold cap_cmim, and their passive crossings are not run yet.
+CROSSING_BENCHES := ota_ac comp_tran clkgen_tran settle
 crossings: all
 	mkdir -p $(BUILD)/reports/crossings
 	for bench in $(CROSSING_BENCHES); do \

@@ -1,0 +1,26 @@
+{% set b = sizing.bench -%}
+{% set period = b.period_s -%}
+* supplies, references and the bias current that the bias cell will give
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vrefp vrefp 0 {{ b.vrefp }}
+Vrefn vrefn 0 {{ b.vrefn }}
+Vcm vcm 0 {{ b.vcm }}
+Ibn vdd vbn {{ '%.4g' % b.vbn_current_a }}
+
+* CLK low for the first half clock, so that the operating point is taken in phase 2
+Vclk clk 0 pulse(0 {vdd} {{ '%.9e' % (period / 2) }} {clock_edge} {clock_edge} { {{- '%.9e' % (period / 2) }}-clock_edge} {{ '%.9e' % period }})
+
+* input at bin {{ b.signal_bin }} of the record
+Vinp inp 0 sin({{ b.vcm }} {{ '%.6g' % b.amplitude_v }} {{ '%.10g' % (b.signal_bin / (b.clocks * period)) }})
+Vinn inn 0 sin({{ b.vcm }} {{ '%.6g' % -b.amplitude_v }} {{ '%.10g' % (b.signal_bin / (b.clocks * period)) }})
+
+Xdut vdd vss clk inp inn vrefp vrefn vcm dout vbn dsm2
+Cdout dout 0 {{ '%.4g' % b.dout_load_f }}
+
+* The integrators' states and the CMFB's control are charges with no DC path, so the operating
+* point starts them at VCM and near VBN. The set-reset latch holds a bit, which starts low.
+.ic v(xdut.xint1.sump)={{ b.vcm }} v(xdut.xint1.sumn)={{ b.vcm }} v(xdut.out1p)={{ b.vcm }} v(xdut.out1n)={{ b.vcm }}
+.ic v(xdut.xint2.sump)={{ b.vcm }} v(xdut.xint2.sumn)={{ b.vcm }} v(xdut.out2p)={{ b.vcm }} v(xdut.out2n)={{ b.vcm }}
+.ic v(xdut.xint1.cmc)={{ b.cmc_start_v }} v(xdut.xint2.cmc)={{ b.cmc_start_v }}
+.ic v(dout)=0 v(xdut.qb)={vdd}
