@@ -82,6 +82,7 @@ def bench_values(targets, cells, limits):
         "reltol": settings["reltol"],
         "tmax_s": settings["tmax_s"],
         "method": settings["method"],
+        "solver": settings["solver"],
         "sample_before_s": settings["sample_before_s"],
         "dout_load_f": targets["comparator"]["dout_load_f"],
         "coefficients": cells["int1"]["coefficients"],

@@ -46,6 +46,7 @@ CASES = {
     "edge_1n": ("tt", 27, 3.3, 100, {"clock_edge": 1e-9}),
     "edge_5n": ("tt", 27, 3.3, 100, {"clock_edge": 5e-9}),
     "full_edge_5n": ("tt", 27, 3.3, 4096, {"clock_edge": 5e-9}),
+    "full": ("tt", 27, 3.3, 4096, {}),
 }
 
 

@@ -19,7 +19,7 @@ settle: settling of both integrators to 0.1 % after their full-scale steps, phas
 {% set a1 = b.coefficients.a1 -%}
 {% set a2 = b.coefficients.a2 -%}
 {% set b2 = b.coefficients.b2 -%}
-.options reltol={{ s.reltol }} method={{ b.method }}
+.options reltol={{ s.reltol }} method={{ b.method }} {{ b.solver }}
 
 * supplies, references and bias
 Vdd vdd 0 {vdd}
