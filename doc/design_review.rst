@@ -65,7 +65,9 @@ First review
      - The gain half of the fault is caught by the cross-simulation's gm and gain rows. The
        settling half stays on ``settling``.
      - ``ota_pair_tenth_gain`` fault in ``signoff/cells.toml`` (``make crosssim`` fails on the
-       patched copy); the settling half is not built yet
+       patched copy); the settling half is the ``ota_pair_tenth_settling`` fault, which the
+       ``settling`` row does not catch (310 ns against 488 ns at the slowest point), so it stands
+       in ``signoff/pending``
    * - R6
      - ``make sndr-long`` with ``-D clocks=16384`` still ran 4096 clocks, because ``[vars]``
        reach only paths.
@@ -89,7 +91,8 @@ First review
      - medium
      - The OTA1 tail is sized from slewing at the slow bias.
      - ``tests/test_size_ota.py`` (tail from slewing and settling against a hand calculation);
-       ``settling`` is not built yet, and the slow-bias ratio is replaced by S1 below
+       ``settling`` on the schematic integrators with the bench's fixed bias current (159 ns
+       at ss, 3.0 V, -40 °C; 220 ns at worst); the slow-bias ratio is replaced by S1 below
    * - R9
      - At tt and -6 dBFS, 8 µm × 1 µm input devices put 8.6e-10 V² of flicker noise in band,
        more than kT/C. White noise stepped once a clock misses 1/f entirely.
@@ -173,7 +176,8 @@ fixed to a1 = 1/6, a2 = 1/8, b2 = 1/3 (``doc/model.md``).
      - The tail is not cut. The OTA sizing keeps the plan's 1.0 V step until it models the
        settling from the charge at the OTA input.
      - ``tests/test_size_ota.py`` (the step is 1.0 V and a smaller step asks for less tail);
-       the cross-simulation's settling row and ``settling`` are not built yet
+       ``settling`` on the schematic integrators (154 to 220 ns at all 45 points, tail
+       unchanged); the cross-simulation's settling row is not built yet
    * - C2
      - The OTA's output range was taken as ±1.2 V differential, but 3.0 V less 0.5 V for each of
        four stacked devices leaves ±0.5 V per output. The swings were also taken at one input
@@ -191,7 +195,10 @@ fixed to a1 = 1/6, a2 = 1/8, b2 = 1/3 (``doc/model.md``).
      - low
      - The settle bench applies the largest stable DC input, holds phase 2 on the first clock
        whose bit is -1, prints each integrator's measured step and fails when int1's is short.
-     - not built yet, rule kept in ``doc/testbenches.md``
+     - the ``settle`` bench (``doc/testbenches.md``): states set by four clocks with an
+       alternating bit, then the largest stable input against a low bit, and no figure when
+       either step falls 2 % short (``tests/test_netlist_modulator.py`` holds both limits to
+       a1 (0.944 V + 1 V) and a2 (0.638 V + 1/3 V))
 
 Second review of the plan
 -------------------------
@@ -240,10 +247,12 @@ runs, so its circuit figures are estimates.
      - The extracted run's gate is (60 - X)/4 min with X measured, the schematic transient aims at
        0.12 s per clock, the settle bench runs on the integrator cells with their states set, and
        the extracted device count is a layout target.
-     - not built yet (the modulator transient); the elapsed time that ``.ci/run`` prints.
-       comp, clkgen and dacsel have one finger per device, so their extraction keeps 20, 30 and
-       16 devices (``doc/cells.md``), and ``study/simulation_cost/clkgen_alone.py`` measures the
-       clock generator's iterations per clock (``doc/simulation_cost.md``)
+     - the cost table of the schematic dsm2 in ``doc/simulation_cost.md``
+       (``study/simulation_cost/dsm2_runs.py``: 1.1 to 1.5 s per clock against 0.12 s, so the
+       ``sndr`` bench is in the full form only and its rows are pending); the ``settle`` bench
+       on the integrator cells with their states set, 5 clocks a point; the elapsed time that
+       ``.ci/run`` prints. comp, clkgen and dacsel have one finger per device, so their extraction
+       keeps 20, 30 and 16 devices
    * - S4
      - The accuracy comparison of bench settings over 1024 clocks. The band is then bins 0 to 4,
        so an input at bin 3 leaves no noise bin, and 1 µV rms per clock moves a 4096-clock SNDR by
@@ -251,7 +260,7 @@ runs, so its circuit figures are estimates.
      - medium
      - First an open-loop comparison of the integrator outputs with the bits played in, which T1
        below replaced by per-clock residuals.
-     - not built yet (the modulator transient's residual check)
+     - replaced by the residual check of T1
    * - S5
      - The charge-pedestal row. The transient's pedestal holds the overlap feedthrough (about
        1 fC for a 1 µm × 0.45 µm switch and a 3.3 V gate step), which split × channel charge / C
@@ -289,7 +298,11 @@ and no circuit, so its circuit figures are estimates.
      - high
      - Per-clock residuals from each run's own states, input and bit, Δv1 - a1(u - y) and
        Δv2 - a2(v1 - b2 y), mean removed, with their in-band power held to a written limit.
-     - not built yet (the modulator transient's residual check)
+     - ``meshsizer/check/residuals.py`` with ``tests/test_check_residuals.py`` (an ideal loop
+       gives nothing, white and in-band disturbances on either integrator against their hand
+       values, a difference just past the limit fails in both orders, broken records fail); the
+       comparison of the bench's settings in ``doc/simulation_cost.md``, against reltol 5e-5
+       because no reltol 1e-5 run got past 7.5 clocks
    * - T2
      - The SNDR bench's gate used schematic time, and capacitance-only extraction was never
        measured. It still has one device per finger (about 221 against 167), so 0.177 s per clock
@@ -297,7 +310,9 @@ and no circuit, so its circuit figures are estimates.
      - high
      - Measure the extraction ratio on the laid-out cells and gate on schematic time times that
        ratio, with X measured on 2 cores.
-     - not built yet (the modulator transient's cost table)
+     - the extraction ratio in ``doc/simulation_cost.md``: the laid-out cells placed into the
+       schematic modulator cost 1.60 times the schematic with capacitance only and KLU, and 7.4
+       times with Sparse, so the benches use KLU; X on 2 cores is in the same table
    * - T3
      - With capacitance only on the block in both forms, no SNDR, power or dac_swap figure would
        include wiring resistance, and a one-time comparison has no limit and goes stale.
@@ -311,7 +326,9 @@ and no circuit, so its circuit figures are estimates.
      - medium
      - A MIM capacitor gives the low impedance at the edges instead of a standing current, and the
        power bench counts every pin that a bench source feeds.
-     - not built yet (the integrators and the power bench)
+     - four MIM units on ``VBN`` in the integrators (``doc/cells.md``) and no standing current;
+       the ``power`` bench counts VDD, which also feeds the bias pin, VREFP, VREFN and VCM
+       (``tests/test_netlist_modulator.py`` checks that every fed pin is counted)
    * - T5
      - Convergence was shown at tt over 100 clocks, which bounds the stop rate only at about 3 %
        per clock, while CI needs about 30,000 clocks. A 5 ns CLK edge broke the cure, and
@@ -319,4 +336,6 @@ and no circuit, so its circuit figures are estimates.
      - medium
      - No floating node sees a slow edge and every floating node is recharged each clock, shown
        by complete 4096-clock runs at every CI point and at CLK edges of 0.1 and 5 ns.
-     - not built yet (the modulator transient's runs)
+     - the convergence runs in ``doc/simulation_cost.md``: no 4096-clock run completed at tt, ss,
+       ff, three mismatch samples or 5 ns CLK edges. Every run stopped at a CLK edge, between
+       clock 7 and 1107, so this finding stays open and the SNDR rows stay pending

@@ -156,23 +156,14 @@ def test_record_just_long_enough_for_the_band():
 
 # comparison
 @pytest.mark.parametrize("swapped", [False, True])
-def test_difference_just_past_the_limit_fails(swapped):
+@pytest.mark.parametrize("factor, passes", [(1.01, False), (0.99, True)])
+def test_difference_either_side_of_the_limit(swapped, factor, passes):
     limit = BENCH["residual_limit_v2"]
-    low, high = {"inband_v2": 2e-9}, {"inband_v2": 2e-9 + 1.01 * limit}
+    low, high = {"inband_v2": 2e-9}, {"inband_v2": 2e-9 + factor * limit}
     run, reference = (low, high) if swapped else (high, low)
     verdict = residuals.compare(run, reference, limit)
-    assert not verdict["pass"]
-    assert verdict["difference_v2"] == pytest.approx((-1 if swapped else 1) * 1.01 * limit)
-
-
-@pytest.mark.parametrize("swapped", [False, True])
-def test_difference_just_under_the_limit_passes(swapped):
-    limit = BENCH["residual_limit_v2"]
-    low, high = {"inband_v2": 2e-9}, {"inband_v2": 2e-9 + 0.99 * limit}
-    run, reference = (low, high) if swapped else (high, low)
-    verdict = residuals.compare(run, reference, limit)
-    assert verdict["pass"]
-    assert verdict["difference_v2"] == pytest.approx((-1 if swapped else 1) * 0.99 * limit)
+    assert verdict["pass"] is passes
+    assert verdict["difference_v2"] == pytest.approx((-1 if swapped else 1) * factor * limit)
 
 
 def test_compare_of_a_nan_fails():

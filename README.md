@@ -23,7 +23,12 @@ The switched capacitors and their switches are sized from a noise budget and the
 injection of the kit's switches (`doc/sizing.md`). Cs1 is 560 fF, four units of a 140 fF
 cap_cmim, and the budget predicts 81.0 dB at -6 dBFS at the typical corner (`make size` of
 2026-12-23). The clocked comparator, the non-overlapping clock generator and the DAC select
-are built and signed off as cells of their own (`doc/cells.md`). Every row and part
+are built and signed off as cells of their own (`doc/cells.md`). Both integrators and the whole
+modulator exist as schematics with their `sndr`, `settle` and `power` testbenches
+(`doc/testbenches.md`). The integrators settle within the 488 ns row at every corner, but the
+modulator's 4096-clock transient still stops at a clock edge before it ends and costs 1.4 s per
+clock, twelve times the budget, so the `sndr` bench runs in the full sign-off only
+(`doc/simulation_cost.md`). Every row and part
 that is not met or not built yet is listed in `signoff/pending`, and the test cases that fail
 today are listed in `tests/misses.md`.
 
@@ -67,8 +72,8 @@ variable and this machine's environment names another kit.
 | `meshsizer/size/` | sizing of the OTA, the noise budget, the capacitors and switches, the comparator, the clock generator and the DAC select, written to `build/sizing/` |
 | `meshsizer/netlist/` | jinja2 templates of the cells and testbenches |
 | `meshsizer/layout/` | unit devices, tiler, routes and one floorplan per cell |
-| `meshsizer/check/` | the project's own checks: the cross-simulation (`make crosssim`) and the comparator layout's symmetry (`make symmetry`) |
-| `signoff/` | the locked specification, the sign-off configurations and the pending list |
+| `meshsizer/check/` | the project's own checks: the cross-simulation (`make crosssim`), the comparator layout's symmetry (`make symmetry`) and the per-clock residuals of two modulator runs (`residuals.py`) |
+| `signoff/` | the locked specification, the sign-off configurations (`sndr.toml` holds the SNDR bench and its fault, for the full form), and the pending list |
 | `tests/` | pytest tests, `cases/` for inputs the project writes and `faults/` for planted bugs |
 | `study/` | one-off studies, such as the simulation-cost probe |
 | `doc/` | design notes and the review table |

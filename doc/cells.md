@@ -8,12 +8,13 @@ their own in `signoff/cells.toml`.
 | cell | contents | devices | state |
 |---|---|---|---|
 | ota | folded-cascode OTA with a common-mode control pin | 20 MOSFETs | signed off |
-| int1, int2 | integrator with its OTA, cap_cmim arrays, switches and switched-capacitor CMFB | | not built |
+| int1 | first integrator: OTA, sampling and DAC switches, cap_cmim units, switched-capacitor CMFB | 42 MOSFETs, 62 cap_cmim | schematic |
+| int2 | second integrator with its own DAC capacitor | 46 MOSFETs, 62 cap_cmim | schematic |
 | comp | StrongARM latch, inverter buffers and a set-reset latch that drives DOUT | 20 MOSFETs | signed off |
 | clkgen | non-overlapping phases P1, P1D, P2, P2D and the complements P1DB, P2DB | 30 MOSFETs | signed off |
 | dacsel | DAC select: P2D gated by the bit onto the VREFP and VREFN switches of both integrators | 16 MOSFETs | signed off |
 | bias | constant-gm bias with rppd resistor and start-up | | not built |
-| dsm2 | the modulator: both integrators, comp, clkgen, dacsel and bias | | not built |
+| dsm2 | the modulator: both integrators, comp, clkgen and dacsel; the bias comes in at the `VBN` pin | 154 MOSFETs, 124 cap_cmim | schematic |
 
 The DAC select belongs to dsm2, as the plan has it, and is drawn as a subcircuit of its own so that
 the select gates of int1 and int2 are shared. One pair of gates drives the reference switches of
@@ -43,6 +44,72 @@ phase 1, so its edge follows the rising edge of P1 by the decision time: up to 1
 corner by the `comp_decision` row, which is 4 to 8 ns on the extracted cell (table below). P1
 rises a few ns after CLK rises, by the clock generator's delays. A user reads DOUT on the falling
 edge of CLK, or on the next rising edge, and the bit is held for a whole clock.
+
+## Integrators
+
+`meshsizer/size/integrators.py` writes `build/sizing/int1.json` and `int2.json` from the
+capacitor sizing, and each integrator has its own subcircuit file. Both sample on phase 1 and
+integrate on phase 2 with bottom-plate sampling. The P path's charge reaches the summing node on
+the OTA's `INN` pin, whose integrating capacitors end on `OUTP`, so `OUTP - OUTN` integrates
+`INP - INN` with a positive sign. The capacitors are unit cap_cmim instances of 9.61 µm, each
+placed once, with the top plate (`PLUS`) on the side that does not drive.
+
+| path, each side | int1 | int2 |
+|---|---|---|
+| sampling | Cs1, 4 units: input transmission gate on P1D, top plate to VCM on P1, to the summing node on P2 | Cs2, 3 units: int1's output on P1D, back to VCM on P2D |
+| feedback | Cs1's bottom plate to VREFP or VREFN through the select lines | Cdac2, 1 unit: VCM on P1D, VREFP or VREFN through the same select lines, top plate shared with Cs2 |
+| integrating | Ci1, 24 units | Ci2, 24 units |
+
+With the bit high, SELPP pulls the P side's bottom plate to VREFP and SELNN the N side's to VREFN,
+so the loop subtracts the reference from a positive output. The four select lines come from the
+one DAC select of dsm2.
+
+The CMFB places one sense unit from each output to `CMC`. One refresh unit per side is charged to
+VCM - VBN on phase 2 and put across the output and `CMC` on phase 1, through a transmission gate
+on P1D on the output side and an nmos on P1 on the `CMC` side, so each plate is recharged once a
+clock and floats only in the gaps. The OTA's CMC sinks mirror its bias diode, so `CMC` sits at
+VBN when the outputs are at VCM, and the CMFB holds the outputs there. `VBN` is the CMFB's
+reference and carries two MIM units in each integrator, so the refresh units and the switch gates
+move it little at the clock edges. It costs no current of its own.
+
+| pin | int1 | int2 | description |
+|---|---|---|---|
+| INP, INN | input pins | int1's OUTP, OUTN | sampled on phase 1 |
+| OUTP, OUTN | to int2 | to the comparator | differential output |
+| VCM, VREFP, VREFN | yes | yes | references |
+| VBN | yes | yes | the OTA's bias and the CMFB's reference |
+| P1, P1D, P1DB, P2 | yes | yes | phases from clkgen |
+| P2D | | yes | int2's return switch |
+| SELPP, SELPN, SELNP, SELNN | yes | yes | reference switches from dacsel |
+
+## The modulator
+
+`meshsizer/size/modulator.py` composes dsm2 from the cells (`build/sizing/dsm2.json`) and
+collects the values that its testbenches take from the design. The comparator compares int2's
+outputs on P1, and its Q is DOUT and the DAC select's bit. The schematic has 154 MOSFETs: two
+OTAs of 20, 22 switches in int1, 26 in int2, the comparator's 20, the clock generator's 30 and the
+DAC select's 16. Until the bias cell exists, a `VBN` pin takes the two OTAs' bias current from the
+testbench.
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| CLK | input | 1.024 MHz, phase 1 follows CLK high |
+| INP, INN | input | differential input around VCM |
+| VREFP, VREFN, VCM | input | references |
+| DOUT | output | the bit, from the comparator's set-reset latch |
+| VBN | input | 2 µA sunk for the two OTAs, until the bias cell exists |
+
+The integrators settle within the 488 ns row at every one of the 45 corner, supply and
+temperature points on the schematic (`signoff sim signoff/dsm2.toml settle`, 2026-12-23): 154 to
+220 ns, worst at ff, 3.0 V and 125 °C, with int1 the slower of the two everywhere. The steps were
+324.0 mV and 121.4 mV at every point. The modulator draws 53.1 to 54.3 µA at 3.3 V where the
+power bench ran to its end (12 of 15 points, `signoff sim signoff/dsm2.toml power`), 52.5 to
+53.5 µA of it from VDD and 0.32 to 0.40 µA from each of VREFP and VREFN. Two OTAs take about
+26 µA each, so the 30 µA stretch row needs the OTA re-sizing. Three points stopped at a clock
+edge (doc/simulation_cost.md). No SNDR of the transistor-level modulator exists yet, because no
+4096-clock run has completed. The behavioural model gives 87.5 dB for the same record (-6 dBFS
+at bin 3, 32 clocks of warm-up, a1 = 1/6, a2 = 1/8, b2 = 1/3).
 
 ## Comparator
 

@@ -167,6 +167,168 @@ transient cannot simply loosen reltol to save time, and at 1e-4 the clock genera
 already costs 0.16 s per clock, more than the 0.12 s that the plan gives the whole schematic
 transient. This is open for the modulator transient.
 
+## The schematic dsm2
+
+The modulator of `doc/cells.md` has 154 MOSFETs and 124 cap_cmim units, against the stand-in's 187
+and 48, and 1300 equations. Its clock generator makes the gaps from gate delays with no
+capacitor, the CMFB's refresh plates are recharged once a clock, and `VBN`, the CMFB's reference,
+carries four MIM units. The figures below come from the `sndr` testbench (`doc/testbenches.md`)
+at tt, 27 °C and 3.3 V unless a case says otherwise, one thread each, on this machine while seven
+or eight other runs shared its eight cores. The cases are in `study/simulation_cost/dsm2_runs.py`,
+and the long runs are `signoff sim signoff/dsm2_full.toml sndr` at one corner each, of
+2026-12-23.
+
+### Cost at the bench's settings
+
+At reltol 1e-4, trapezoidal integration and tmax 5 ns, 300 clocks after the warm-up (case
+`bench_300`) cost 1.46 s per clock, with 403 accepted and 79 rejected points and 1553 Newton
+iterations per clock, at 0.94 ms per iteration. With KLU in place of Sparse the same run costs
+1.12 s per clock. That is nine to twelve times the schematic target of 0.12 s per clock, and a
+4096-clock run takes 80 to 100 minutes. The long tt run gave the same, 1.41 s and 1558
+iterations per clock over its 1106 clocks. The seconds in this section were taken with seven
+or eight runs on the machine's eight cores, so compare the cases by their iterations.
+
+| case | settings | clocks | s per clock | iterations per clock | points per clock | rejected per clock |
+|---|---|---|---|---|---|---|
+| `bench_300` | reltol 1e-4, tmax 5 ns | 300 | 1.46 | 1553 | 403 | 79 |
+| `cost` | the same | 40 | 1.40 | 1557 | 401 | 79 |
+| `cost_klu` | the same with KLU | 40 | 1.12 | 1556 | 401 | 79 |
+| `tight_50u_5n` | reltol 5e-5, tmax 5 ns | 300 | 1.70 | 1864 | 467 | 104 |
+| `c_20n` (scratch) | reltol 1e-4, tmax 20 ns | 300 | 1.13 | 1295 | 271 | 82 |
+
+The points per clock are set by the edges. At tmax 5 ns the quiet part of a clock needs about
+190 points, and the rest, about 210, follow the seven stages of the clock generator after each
+CLK edge and the switches and OTAs after each phase edge. The clock generator alone took 317
+points and 1053 iterations per clock at reltol 1e-4 (section above), so it sets most of the
+whole block's points, and each of those points costs the whole block's 154 devices.
+
+### Extraction ratio
+
+The laid-out cells (ota, comp, clkgen, dacsel) were placed into the schematic modulator from
+their extraction by `signoff extract`, once with `parasitics = "rc"` and once with `"c"`, and
+the case `cost` (40 clocks after the warm-up) was run on each.
+
+| netlist of ota, comp, clkgen and dacsel | solver | MOSFETs | equations | s per clock | against the schematic |
+|---|---|---|---|---|---|
+| schematic | Sparse | 154 | 1300 | 1.40 | 1 |
+| schematic | KLU | 154 | 1300 | 1.12 | 1 |
+| extracted, `parasitics = "c"` | Sparse | 182 | 1836 | 10.4 | 7.4 |
+| extracted, `parasitics = "c"` | KLU | 182 | 1836 | 1.79 | 1.60 |
+| extracted, `parasitics = "rc"` | Sparse | 182 | 2488 | 37.4 | 26.8 |
+| extracted, `parasitics = "rc"` | KLU | 182 | 2488 | 4.74 | 4.23 |
+
+The iterations per clock hardly change (1557 to 1626), but the coupling capacitances of the
+extraction fill the matrix (24,910 fill-ins against 1,142 for the schematic), and Sparse then
+spends 70 % of the time factoring it. KLU keeps the factoring cheap, so the testbenches now
+run with KLU. With RC extraction the wiring resistances add 650 nodes, and the ratio is 4.2 with KLU and 27
+with Sparse. The OTA is the largest part of the ratio, because its extraction has one device
+per finger, 48 against the schematic's 20. Only the integrators and dsm2 itself stay
+schematic here, so the whole extracted block will cost more again.
+
+### Convergence
+
+No run of 4096 clocks has completed. Every run at the bench's settings stopped with `Timestep
+too small` at a CLK edge, within the first picoseconds of the edge:
+
+| run | settings | stopped at clock | node named |
+|---|---|---|---|
+| tt, 3.3 V, 27 °C | bench, 0.1 ns CLK edges | 1106.5 | xdut.p1d |
+| ss, 3.0 V, 125 °C, bcs | bench | 1082.5 | xdut.p1d |
+| ff, 3.6 V, -40 °C, wcs | bench | 26.5 | vbn |
+| tt, mismatch sample 1 | bench | 1011.5 | xdut.xclk.clkb |
+| tt, mismatch sample 2 | bench | 7.5 | xdut.xclk.clkb |
+| tt, mismatch sample 3 | bench | 1034.5 | xdut.p1d |
+| tt, 5 ns CLK edges | bench | 135 | vbn |
+| tt | bench, 300 clocks | none | |
+| tt | reltol 5e-5, 300 clocks | none | |
+| tt | reltol 1e-5, tmax 1, 2, 3, 5 or 10 ns; reltol 2e-5 or 3e-5 | 5.5 to 7.5 | xdut.p1d, xdut.xclk.clkb |
+| tt | reltol 1e-4, tmax 1 ns | 5.5 | xdut.p1d |
+
+The four runs at tt and ss stopped between clock 1011 and 1107, which is where the 750 Hz input
+passes its negative peak (clock 1024). No run stopped near the positive peak (clock 341). The
+tighter settings stopped earlier, within the first 5.5 to 7.5 clocks, while the CMFB settles
+from its starting point.
+
+A screen of simulator settings on three stopped runs (the reltol 1e-5 run at clock 5.5, mismatch
+sample 2 at clock 7.5 and ff at clock 26.5), each rerun to 30 µs, found no setting that cures
+them all:
+
+| change | reltol 1e-5 run | sample 2 | ff |
+|---|---|---|---|
+| none | 5.5 | 7.5 | 26.5 |
+| gear | 5.5 | 7.5 | 26.5 |
+| backward Euler (maxord 1) | 5.5 | ran | 7.5 |
+| KLU | 5.5 | 7.5 | ran |
+| pivrel 0.1 | 5.5 | 7.5 | 26.5 |
+| gmin 1e-9 | | 7.5 | 26.5 |
+| vntol 1e-4 | 5.5 | 7.5 | ran |
+| abstol 1e-10 | 5.5 | | |
+| itl4 50, xmu 0.3 | 5.5 | | |
+| rshunt 1e9 | 5.5 | 7.5 | ran |
+| chgtol 1e-12 | 12.5 | ran | 13.5 |
+| trtol 100 | ran | ran | 18 |
+| CLK edges of 1 ns | 7.5 | ran | ran |
+| 200 Ω in series with CLK | 5.5, at `clk` | 7.5, at `clk` | ran |
+| slow devices at 2 µm instead of 1.73 µm | 5.5 | ran | ran |
+| 100 MΩ from each floating series node of clkgen to VDD (diagnostic only) | 5.5 | 7.5 | ran |
+| 100 MΩ from each floating series node of dacsel to its rail (diagnostic only) | 5.5 | ran | ran |
+| clock inverter twice as wide | 5.5 | | |
+| the second NOR's two CLK devices twice as wide | ran | | |
+| every 0.3 µm device of clkgen at 0.6 µm, the slow ones at 3.46 µm | 5.5 | 7.5 | 5.5 |
+
+Gear, KLU, the pivot tolerance, gmin, vntol and abstol left the first two stops at the same
+instant, so the stop does not depend on the integration method or on the linear solver.
+Options that change the step history (rshunt, chgtol, trtol, a slower edge) move it to another
+edge. The stops recur at clocks 5.5 and 7.5 across corners and circuit variants, where the
+starting transient of every run looks alike, although the states there are unremarkable. A clock source with smooth tanh edges and no breakpoints stopped within the first four
+clocks. A two-inverter buffer in front of the clock generator's NOR gates (a scratch copy of
+`clkgen.spice`, 32 devices) ran 100 clocks with a 0.1 ns edge and stopped at clock 18.5 with a
+5 ns edge, where the unbuffered generator had run 100 clocks.
+
+So the convergence is not settled. The stops come within 1.3 ps after a CLK edge starts, and the
+nodes they name are the clock input, with 200 Ω in series the `clk` pin itself, and the phase
+lines that drive the gates of the clock generator's slow 1.73 µm pmos devices (`clkb`, `p1`,
+`p1d`), or through a NaN the first free node (`vbn`). A run that saved every eighth of a clock
+up to the ss stop (`build/study/diag_ss`) showed every state, CMC, VBN and the OTAs' folding
+nodes inside their normal ranges up to the last clock, so the stop is not a circuit overload.
+That the three tt-class runs stopped near the input's negative peak may be chance. Tighter
+settings put more points on each edge and stopped sooner, which fits a rare failure at a
+point on the edge rather than an error that accumulates. We have not found the device whose
+evaluation fails. The next step is to run a stopped case with an
+iteration-limited copy of PSP103, built at run time in a study and never kept, to see which
+terminal voltages it limits at the failing edge.
+
+### Residuals
+
+`meshsizer/check/residuals.py` takes each run's own samples, forms the per-clock residuals
+Δv1 - a1(u - y) and Δv2 - a2(v1 - b2·y) with their means removed, refers them to the input (int1's
+by 1/a1, int2's by its first difference over a1·a2) and takes their in-band power with a Hann
+window. Two runs agree when their totals differ by less than 1.26e-9 V², the in-band noise that
+the 70 dB row allows at -6 dBFS (1.26e-8 V²) less 10 dB.
+
+The converged reference that the method asks for, reltol 1e-5, could not be run: every run at
+reltol 1e-5 (tmax 1, 2, 3, 5 and 10 ns) stopped within 7.5 clocks, as did reltol 2e-5 and 3e-5.
+The tightest setting that ran 300 clocks is reltol 5e-5 with tmax 5 ns (case `tight_50u_5n`),
+so the bench's settings were compared with that, over the same 300 clocks after the warm-up:
+
+| run | e1 in band (V²) | e2 in band (V²) | total (V²) | against reltol 5e-5 | verdict |
+|---|---|---|---|---|---|
+| reltol 5e-5, tmax 5 ns | 3.07e-11 | 1.6e-13 | 3.08e-11 | | |
+| reltol 1e-4, tmax 5 ns (the bench) | 2.09e-11 | 1.2e-13 | 2.10e-11 | -9.8e-12 | PASS |
+| reltol 1e-4, tmax 20 ns (scratch `c_20n`) | | | 2.45e-11 | -6.3e-12 | PASS |
+
+Both differ from the tighter run by under 1 % of the limit. This shows that the bench's settings
+agree with a run at half their tolerance, not with a converged one. Over the longer records the
+residuals grow with the signal: the first 978 clocks of the long runs gave 1.5e-9 V² at tt,
+1.6e-9 V² for two mismatch samples and 5.0e-10 V² at ss, mostly in e1. A residual in step with
+u - y is a coefficient error of int1 (1e-4 of a1 gives 1.6e-9 V² at -6 dBFS), which the loop
+takes as a gain error, so these figures say little about the SNDR. The comparison of an
+RC-extracted block with a capacitance-only one waits for the layout of dsm2.
+
+```
+python3 -m meshsizer.check.residuals build/sizing/dsm2.json RUN/sndr_samples.txt REFERENCE/sndr_samples.txt build/reports/residuals.json --clocks 300
+```
+
 ## Running it
 
 ```

@@ -52,24 +52,71 @@ with the same command.
 | `gain_db` | 91.78 dB | 92.07 dB | 0.073 dB |
 | `vout_diff` | -2.50 mV | 2.79 mV | 1.36 mV |
 
-## Planned benches
+## sndr
 
-The rules below were settled before the benches exist.
+The modulator runs from ideal supplies and references (VREFP 2.0 V, VREFN 1.0 V, VCM 1.5 V), a
+1.024 MHz CLK with 0.1 ns edges and 2 µA sunk into `VBN` for the two OTAs' bias diodes, until
+the bias cell takes its place. The input is a -6 dBFS sine (0.2506 V on each input, 0.5012 V
+differential peak) at bin 3 of the 4096-clock record, 750 Hz, so harmonics 2 to 5 fall in the
+band. DOUT carries 50 fF.
 
-- `settle` gives each integrator its full-scale step and holds the integrating phase long enough
-  to reach the final value. For int1 the step is defined at the bottom plate of Cs1: the input at
-  full scale against feedback of the opposite sign, 2 V differential. A full-scale DC input
-  never makes that step, because the bit then stays at +1. So the bench applies the largest
-  stable DC input (0.944 V) and holds phase 2 on the first clock after warm-up whose registered
-  bit is -1, which the fixed seed makes the same clock every run. int2's step is the peak of
-  int1's output plus its own DAC step. The bench prints the output step it measured for each
-  integrator and the worse settling time, and it fails when int1's step is under
-  a1 (0.944 V + 1 V) less 2 %. The first move of int1's output at the start of phase 2 goes the
-  wrong way by about 1 V and must not be cut off by the measurement.
-- `sndr` runs warm-up plus 4096 clocks with the input at bin 3 (750 Hz), so harmonics 2 to 5 lie
-  in the band and are counted. `sndr_long` runs 16384 clocks with the input at bin 11.
-- `power` averages the VDD current and the magnitudes of the VREFP, VREFN and VCM currents over
-  64 clocks at -6 dBFS.
+CLK is low for the first half clock, so the operating point is taken in phase 2. The integrators'
+outputs and summing nodes and the CMFB's CMC node hold charges with no DC path, so the operating
+point starts them at VCM and at 0.85 V (`.ic` without `uic`). The set-reset latch is started with
+the bit low. Every other node is defined by the circuit.
+
+After 32 warm-up clocks the deck writes one row per clock into `sndr_samples.txt`, 20 ns before
+CLK falls, late in phase 1: the differential input `u`, both integrators' differential outputs
+`v1` and `v2` and the bit `y` as ±1. ngspice's `interp` option writes only these instants, so a
+4096-clock record costs 4096 rows and not millions of points, and the step control is not
+touched. The post script `meshsizer/dsm/sndr_post.py` reads the file, fails unless it holds
+exactly the 4096 clocks asked for, one clock apart, with every bit decided, and prints `sndr_db`,
+`sfdr_db`, `bits`, `ones_fraction` and `clocks_read` from the Hann-windowed FFT of `dsm/fft.py`.
+
+The deck runs at reltol 1e-4, trapezoidal integration, tmax 5 ns and KLU, the settings that the
+residual check accepted (`doc/simulation_cost.md`). `minutes = 150` is set in `signoff/sndr.toml`. The same samples feed the residual check of `doc/simulation_cost.md`.
+
+## settle
+
+The settling bench runs int1 and int2 as cells, with the clock generator and the DAC select,
+from bench inputs. Four clocks with no input and a bit that alternates let the CMFB settle from
+its starting point, and the states stay within a third of a volt. In the fifth clock int1 samples its largest
+stable input (0.944 V differential, the model's stable amplitude) and int2 samples int1's peak
+swing (0.638 V), and the bit is low, so both feed back with the opposite sign. CLK then stays low
+for 3 µs, so phase 2 is held.
+
+The step is measured from CLK falling at 50 %, where phase 2's half clock begins, and the final
+value is read 1 ns before the end. `settle_int1_ns` and `settle_int2_ns` are the last time each
+differential output leaves a band of 0.1 % of its own step around the final value, so the first
+move of int1's output, which goes the wrong way, is never cut off. `settle_ns` is the worse of
+the two. The deck runs at reltol 1e-5 and tmax 1 ns, because 0.1 % of int2's step is 0.12 mV.
+
+The expected steps are a1 (0.944 V + 1 V) = 324.0 mV for int1 and a2 (0.638 V + 1 V/3) =
+121.4 mV for int2. If a measured step falls more than 2 % short, the deck echoes which one and
+prints no settling time, so the row fails. At tt the bench read 323.98 mV and 121.39 mV.
+
+| figure | meaning |
+|---|---|
+| `settle_ns` | the worse of the two integrators' settling times |
+| `settle_int1_ns`, `settle_int2_ns` | each integrator's settling time to 0.1 % of its step |
+| `step_int1_mv`, `step_int2_mv` | the differential output steps that were measured |
+
+## power
+
+The power bench runs the modulator as the sndr bench does, 16 clocks of warm-up and then 64
+clocks, and averages the current of every source that feeds a pin: VDD (which also feeds the
+2 µA into `VBN`), VREFP, VREFN and VCM. Each average counts by its magnitude, whichever way it
+flows, and `i_total_ua` is their sum. The average of a switched reference's current is the
+charge that it delivers over the clocks, which is what the readout chip's reference buffer must
+supply.
+
+| figure | meaning |
+|---|---|
+| `i_total_ua` | the sum of the four |
+| `i_vdd_ua` | the supply current, the bias current included |
+| `i_refp_ua`, `i_refn_ua`, `i_vcm_ua` | the average currents of the references |
+
+The 16384-clock `sndr_long` bench is not built yet.
 
 ## comp_tran
 
