@@ -312,7 +312,8 @@ and no circuit, so its circuit figures are estimates.
        ratio, with X measured on 2 cores.
      - the extraction ratio in ``doc/simulation_cost.md``: the laid-out cells placed into the
        schematic modulator cost 1.60 times the schematic with capacitance only and KLU, and 7.4
-       times with Sparse, so the benches use KLU; X on 2 cores is in the same table
+       times with Sparse, so the benches use KLU; X on 2 cores is 37 min 47 s, so one SNDR run
+       (about 123 min) is far over (60 - X)/4
    * - T3
      - With capacitance only on the block in both forms, no SNDR, power or dac_swap figure would
        include wiring resistance, and a one-time comparison has no limit and goes stale.

@@ -47,6 +47,7 @@ CASES = {
     "edge_5n": ("tt", 27, 3.3, 100, {"clock_edge": 5e-9}),
     "full_edge_5n": ("tt", 27, 3.3, 4096, {"clock_edge": 5e-9}),
     "full": ("tt", 27, 3.3, 4096, {}),
+    "full_20n": ("tt", 27, 3.3, 4096, {"tmax": 20e-9}),
 }
 
 

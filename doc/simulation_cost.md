@@ -225,6 +225,17 @@ with Sparse. The OTA is the largest part of the ratio, because its extraction ha
 per finger, 48 against the schematic's 20. Only the integrators and dsm2 itself stay
 schematic here, so the whole extracted block will cost more again.
 
+### What CI can hold
+
+X, CI's time without SNDR runs, is 37 min 47 s on two cores (`.ci/run` of a clean clone under
+`taskset -c 0,1`, 2026-12-23, exit 0), of which the specification table took 1235 s and the
+planted faults 771 s. The same run on six cores took 21 min 24 s, with 494 s and 631 s. One
+4096-clock SNDR run of the block with its laid-out cells would take the schematic's 1.12 s per
+clock times the capacitance-only ratio of 1.60, over 4128 clocks, about 123 minutes, against
+(60 - X)/4 = 5.6 minutes for a 2-core CI and (60 - X)/2 = 11 minutes for this machine. So the
+`sndr` bench stays out of CI, in `signoff/sndr.toml` for the full form, and its rows stay in
+`signoff/pending`. It would need to be eleven times cheaper to enter even on eight cores.
+
 ### Convergence
 
 No run of 4096 clocks has completed. Every run at the bench's settings stopped with `Timestep
@@ -239,6 +250,9 @@ too small` at a CLK edge, within the first picoseconds of the edge:
 | tt, mismatch sample 2 | bench | 7.5 | xdut.xclk.clkb |
 | tt, mismatch sample 3 | bench | 1034.5 | xdut.p1d |
 | tt, 5 ns CLK edges | bench | 135 | vbn |
+| tt | bench with KLU | 1106.5 | xdut.p1 |
+| tt | bench with KLU, tmax 20 ns | 1021.5 | xdut.p1d |
+| tt, int1's DAC references swapped (the dac_swap copy) | bench | 500.5 | xdut.p1d |
 | tt | bench, 300 clocks | none | |
 | tt | reltol 5e-5, 300 clocks | none | |
 | tt | reltol 1e-5, tmax 1, 2, 3, 5 or 10 ns; reltol 2e-5 or 3e-5 | 5.5 to 7.5 | xdut.p1d, xdut.xclk.clkb |
