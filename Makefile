@@ -100,8 +100,8 @@ $(DACSEL): $(DESIGN) $(CAPACITORS) $(LOGIC_SWEEP) meshsizer/size/dacsel.py meshs
 $(CLKGEN): $(DESIGN) $(ROWS) $(CAPACITORS) $(COMP) $(DACSEL) $(LOGIC_SWEEP) $(TABLES) meshsizer/size/clkgen.py meshsizer/size/stages.py | $(INSTALLED)
 	$(PYTHON) -m meshsizer.size.clkgen $(DESIGN) $(ROWS) $(CAPACITORS) $(COMP) $(DACSEL) $(LOGIC_SWEEP) $(BUILD)/gmid $@
 
-$(INTEGRATORS) &: $(DESIGN) $(CAPACITORS) meshsizer/size/integrators.py | $(INSTALLED)
-	$(PYTHON) -m meshsizer.size.integrators $(DESIGN) $(CAPACITORS) $(BUILD)/sizing
+$(INTEGRATORS) &: $(DESIGN) $(CAPACITORS) $(SIZING) meshsizer/size/integrators.py | $(INSTALLED)
+	$(PYTHON) -m meshsizer.size.integrators $(DESIGN) $(CAPACITORS) $(SIZING) $(BUILD)/sizing
 
 $(MODULATOR): $(DESIGN) $(LIMITS) $(MODEL) $(SIZING) $(INTEGRATORS) $(COMP) $(CLKGEN) $(DACSEL) meshsizer/size/modulator.py | $(INSTALLED)
 	$(PYTHON) -m meshsizer.size.modulator $(DESIGN) $(LIMITS) $(MODEL) $(BUILD)/sizing $@
@@ -121,7 +121,7 @@ $(BUILD)/benches/clkgen_tran.sp: $(CLKGEN) meshsizer/netlist/templates/clkgen_tr
 	$(PYTHON) -m meshsizer.netlist.render $< $@ --bench clkgen_tran
 
 $(MODULATOR_BENCHES:%=$(BUILD)/benches/%.sp): $(BUILD)/benches/%.sp: $(MODULATOR) meshsizer/netlist/templates/%.sp.j2 \
-  meshsizer/netlist/templates/dsm2_sources.sp.j2 | $(INSTALLED)
+  meshsizer/netlist/templates/dsm2_sources.sp.j2 meshsizer/netlist/templates/supplies.sp.j2 | $(INSTALLED)
 	$(PYTHON) -m meshsizer.netlist.render $< $@ --bench $*
 
 $(BUILD)/gds/%.gds: $(BUILD)/sizing/%.json $(wildcard meshsizer/layout/*.py) | $(INSTALLED)

@@ -103,7 +103,14 @@ def test_missing_switch_role_fails(build_file):
     capacitors = json.loads(build_file("sizing/capacitors.json").read_text())
     capacitors["switches"] = [s for s in capacitors["switches"] if s["name"] != "int1_refp"]
     with pytest.raises(integrators.SizingError, match="int1_refp"):
-        integrators.size(targets, capacitors, "int1")
+        integrators.size(targets, capacitors, OTA_PINS, "int1")
+
+
+def test_ota_instance_follows_the_ota_port_order():
+    reordered = ["VDD", "VSS", "OUTP", "OUTN", "INP", "INN", "VBN", "CMC"]
+    assert integrators.ota_pins(reordered) == ["VDD", "VSS", "OUTP", "OUTN", "SUMP", "SUMN", "VBN", "CMC"]
+    with pytest.raises(integrators.SizingError, match="CMC"):
+        integrators.ota_pins([pin for pin in OTA_PINS if pin != "CMC"])
 
 
 def test_modulator_connects_every_port(build_file):

@@ -14,6 +14,12 @@ PORTS = {
 }
 
 
+# the integrator's net on each of the OTA's pins
+OTA_NETS = {"INP": "SUMP", "INN": "SUMN"}
+REQUIRED = {"integrators": ("cmfb_sense_units", "cmfb_refresh_units", "reference_hold_units",
+                            "cmfb_nmos_width_um", "cmfb_pmos_width_um", "nmos_length_um", "pmos_length_um")}
+
+
 class SizingError(RuntimeError):
     pass
 
@@ -95,7 +101,15 @@ def int2(builder, units):
         builder.array(f"CI{side}", summing, f"OUT{side}", units["ci2"])
 
 
-def size(targets, capacitors, cell):
+def ota_pins(ota_ports):
+    """The OTA's instance nets, in the order of the OTA sizing's ports."""
+    missing = [pin for pin in ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "CMC", "VBN") if pin not in ota_ports]
+    if missing:
+        raise SizingError(f"the OTA sizing has no port {', '.join(missing)}")
+    return [OTA_NETS.get(pin, pin) for pin in ota_ports]
+
+
+def size(targets, capacitors, ota_ports, cell):
     settings = targets["integrators"]
     builder = Builder(targets, capacitors)
     {"int1": int1, "int2": int2}[cell](builder, capacitors["units_per_side"])
@@ -105,7 +119,7 @@ def size(targets, capacitors, cell):
         "ports": PORTS[cell],
         "devices": builder.devices,
         "capacitors": builder.capacitors,
-        "ota": {"name": "XOTA", "pins": ["VDD", "VSS", "SUMP", "SUMN", "OUTP", "OUTN", "CMC", "VBN"]},
+        "ota": {"name": "XOTA", "pins": ota_pins(ota_ports)},
         "coefficients": capacitors["coefficients"],
     }
 
@@ -114,12 +128,14 @@ def main():
     parser = argparse.ArgumentParser(description="size both integrators from the capacitor sizing")
     parser.add_argument("design")
     parser.add_argument("capacitors")
+    parser.add_argument("ota")
     parser.add_argument("output_folder")
     args = parser.parse_args()
-    targets = spec.load(args.design)
+    targets = spec.load(args.design, REQUIRED)
     capacitors = sizing_file.read_json(args.capacitors, ("unit", "units_per_side", "switches", "coefficients"), SizingError)
+    ota_ports = sizing_file.read_json(args.ota, ("ports",), SizingError)["ports"]
     for cell in ("int1", "int2"):
-        sizing = size(targets, capacitors, cell)
+        sizing = size(targets, capacitors, ota_ports, cell)
         path = Path(args.output_folder) / f"{cell}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(sizing, indent=1) + "\n")

@@ -20,6 +20,16 @@ INSTANCES = [
 ]
 
 
+REQUIRED = {
+    "transient": ("level_dbfs", "signal_bin", "clocks", "warmup_clocks", "power_clocks", "power_warmup_clocks",
+                  "cmc_start_v", "clock_edge_s", "reltol", "tmax_s", "method", "solver", "sample_before_s", "minutes",
+                  "residual_row", "residual_margin_db", "settle_warmup_clocks", "settle_hold_s", "settle_reltol",
+                  "settle_tmax_s", "settle_step_tolerance"),
+    "int1": ("settle_accuracy",),
+    "comparator": ("dout_load_f",),
+}
+
+
 class SizingError(RuntimeError):
     pass
 
@@ -115,7 +125,7 @@ def main():
     parser.add_argument("sizing_folder")
     parser.add_argument("output")
     args = parser.parse_args()
-    targets = spec.load(args.design, {"transient": ("level_dbfs", "signal_bin", "clocks", "warmup_clocks")})
+    targets = spec.load(args.design, REQUIRED)
     folder = Path(args.sizing_folder)
     cells = {cell: sizing_file.read_json(folder / f"{cell}.json", ("ports",), SizingError)
              for cell in ("ota", "int1", "int2", "comp", "clkgen", "dacsel")}

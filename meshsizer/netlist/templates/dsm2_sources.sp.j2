@@ -1,12 +1,6 @@
 {% set b = sizing.bench -%}
 {% set period = b.period_s -%}
-* supplies, references and the bias current that the bias cell will give
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vrefp vrefp 0 {{ b.vrefp }}
-Vrefn vrefn 0 {{ b.vrefn }}
-Vcm vcm 0 {{ b.vcm }}
-Ibn vdd vbn {{ '%.4g' % b.vbn_current_a }}
+{% include "supplies.sp.j2" %}
 
 * CLK low for the first half clock, so that the operating point is taken in phase 2
 Vclk clk 0 pulse(0 {vdd} {{ '%.9e' % (period / 2) }} {clock_edge} {clock_edge} { {{- '%.9e' % (period / 2) }}-clock_edge} {{ '%.9e' % period }})

@@ -21,13 +21,7 @@ settle: settling of both integrators to 0.1 % after their full-scale steps, phas
 {% set b2 = b.coefficients.b2 -%}
 .options reltol={{ s.reltol }} method={{ b.method }} {{ b.solver }}
 
-* supplies, references and bias
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vrefp vrefp 0 {{ b.vrefp }}
-Vrefn vrefn 0 {{ b.vrefn }}
-Vcm vcm 0 {{ b.vcm }}
-Ibn vdd vbn {{ '%.4g' % b.vbn_current_a }}
+{% include "supplies.sp.j2" %}
 
 * {{ test }} clocks for the CMFB to settle with no input and a bit that alternates, then one
 * clock with the full-scale input and the bit low, whose phase 2 is held
