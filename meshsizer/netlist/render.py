@@ -14,12 +14,18 @@ class NetlistError(RuntimeError):
     pass
 
 
+def raise_error(message):
+    raise NetlistError(message)
+
+
 def environment():
-    return jinja2.Environment(
+    env = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
+    env.globals["raise_error"] = raise_error
+    return env
 
 
 def read_sizing(path):

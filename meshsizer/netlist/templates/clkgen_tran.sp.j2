@@ -7,6 +7,7 @@ clkgen_tran: gaps, delays, edges and supply charge of the clock generator with t
 .temp {{ temp }}
 .param vdd={{ vdd }}
 {% endif -%}
+{% from "clock.sp.j2" import pulse_pwl -%}
 {% set period = sizing.period_s -%}
 {% set loads = sizing.bench_loads_f -%}
 {% set selects = sizing.select_loads_f -%}
@@ -16,9 +17,9 @@ clkgen_tran: gaps, delays, edges and supply charge of the clock generator with t
 Vdd vdd 0 {vdd}
 Vsel vdds 0 {vdd}
 Vss vss 0 0
-Vclk clk 0 pulse(0 {vdd} {{ '%.6e' % (period / 4) }} {{ edge }} {{ edge }} {{ '%.6e' % (period / 2 - edge) }} {{ '%.6e' % period }})
-Vq q 0 pulse(0 {vdd} {{ '%.6e' % (period / 4 + 5e-9) }} 0.2n 0.2n {{ '%.6e' % (period - 0.2e-9) }} {{ '%.6e' % (2 * period) }})
-Vqb qb 0 pulse({vdd} 0 {{ '%.6e' % (period / 4 + 5e-9) }} 0.2n 0.2n {{ '%.6e' % (period - 0.2e-9) }} {{ '%.6e' % (2 * period) }})
+Vclk clk 0 {{ pulse_pwl(0, '{vdd}', period / 4, edge, edge, period / 2 - edge, period) }}
+Vq q 0 {{ pulse_pwl(0, '{vdd}', period / 4 + 5e-9, 0.2e-9, 0.2e-9, period - 0.2e-9, 2 * period) }}
+Vqb qb 0 {{ pulse_pwl('{vdd}', 0, period / 4 + 5e-9, 0.2e-9, 0.2e-9, period - 0.2e-9, 2 * period) }}
 
 Xdut vdd vss clk p1 p1d p1db p2 p2d p2db clkgen
 Xsel vdds vss p2d p2db q qb selpp selpn selnp selnn dacsel

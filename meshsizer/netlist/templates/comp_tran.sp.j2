@@ -6,6 +6,7 @@ comp_tran: trip points, memory, decision time and static current of the comparat
 .temp {{ temp }}
 .param vdd={{ vdd }}
 {% endif -%}
+{% from "clock.sp.j2" import pulse_pwl -%}
 {% set b = sizing.bench -%}
 {% set period = b.period_s -%}
 .param vcm={{ b.vcm_v }}
@@ -14,7 +15,7 @@ comp_tran: trip points, memory, decision time and static current of the comparat
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm}
-Vck ck 0 pulse(0 {vdd} {{ '%.6e' % (period / 4) }} {{ b.clock_edge_s }} {{ b.clock_edge_s }} {{ '%.6e' % (period / 2 - b.clock_edge_s) }} {{ '%.6e' % period }})
+Vck ck 0 {{ pulse_pwl(0, '{vdd}', period / 4, b.clock_edge_s, b.clock_edge_s, period / 2 - b.clock_edge_s, period) }}
 
 * Each run is two clocks: a full-scale input of sign VSIGN, then the level VLEVEL. The control
 * script alters both between runs.

@@ -1,9 +1,11 @@
+{% from "clock.sp.j2" import pulse_pwl -%}
 {% set b = sizing.bench -%}
 {% set period = b.period_s -%}
+{% set edge = clock_edge | default(b.clock_edge_s) -%}
 {% include "supplies.sp.j2" %}
 
 * CLK low for the first half clock, so that the operating point is taken in phase 2
-Vclk clk 0 pulse(0 {vdd} {{ '%.9e' % (period / 2) }} {clock_edge} {clock_edge} { {{- '%.9e' % (period / 2) }}-clock_edge} {{ '%.9e' % period }})
+Vclk clk 0 {{ pulse_pwl(0, '{vdd}', period / 2, edge, edge, period / 2 - edge, period) }}
 
 * input at bin {{ b.signal_bin }} of the record
 Vinp inp 0 sin({{ b.vcm }} {{ '%.6g' % b.amplitude_v }} {{ '%.10g' % (b.signal_bin / (b.clocks * period)) }})

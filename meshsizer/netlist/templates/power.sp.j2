@@ -12,7 +12,6 @@ power: supply current of dsm2 at -6 dBFS, with the currents that the references 
 {% set period = b.period_s -%}
 {% set start = b.power_warmup_clocks * period -%}
 {% set stop = start + b.power_clocks * period -%}
-.param clock_edge={{ b.clock_edge_s }}
 .options reltol={{ b.reltol }} method={{ b.method }} {{ b.solver }}
 {% include "dsm2_sources.sp.j2" %}
 * Each source's current is averaged over whole clocks after the warm-up and counted by its

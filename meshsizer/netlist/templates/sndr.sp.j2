@@ -10,7 +10,6 @@ sndr: SNDR of dsm2 at -6 dBFS, input at bin 3, after a short warm-up
 {% endif -%}
 {% set b = sizing.bench -%}
 {% set period = b.period_s -%}
-.param clock_edge={{ clock_edge | default(b.clock_edge_s) }}
 .options reltol={{ reltol | default(b.reltol) }} method={{ b.method }} {{ b.solver }} interp{% if extra_options is defined %} {{ extra_options }}{% endif %}
 {% include "dsm2_sources.sp.j2" %}
 * One sample a clock, late in phase 1: the input, both integrators' states and the bit. The

@@ -6,6 +6,31 @@ its figures as `name = value`. The `signoff` command supplies models, temperatur
 extracted cells. The same templates can write a standalone deck with the models and the
 schematic netlist, which the project's own checks use.
 
+## Clock sources
+
+Every clock of every testbench is a PWL source, never a PULSE source. The macro `pulse_pwl` in
+`meshsizer/netlist/templates/clock.sp.j2` takes PULSE's arguments and writes one period of
+points with a repeat (`r=`) that starts halfway through the first low level, so that the source
+wraps where it is flat. The modulator's CLK, for example, is
+
+```
+pwl(0 0 T/4 0 T/2 0 T/2+e {vdd} T {vdd} T+e 0 5T/4 0) r=T/4
+```
+
+with T = 976.5625 ns and e = 0.1 ns (the wrap sits at T/4 + e/2 in the deck).
+
+We need this because ngspice-45's PULSE source finds its place in the period with floor(). Where
+(t - TD)/PER falls a rounding error short of an integer, it asks for a breakpoint a few 1e-22 s
+ahead, which is dropped, and the edge that follows has no breakpoint at its end. The first step
+after the edge's start is then a tenth of tmax across the whole 0.1 ns edge, and in a circuit of
+OSDI devices its retry starts from the rejected point. `tests/test_netlist_clock.py` runs a clock
+alone into a 1 µs RC to 1024 clocks at tmax 5 ns: the PWL source keeps a timepoint at the start
+of every edge with a first step no longer than the edge, while the PULSE source with the same
+arguments loses the edges at clocks 5.5, 7.5 and 500.5 and every second edge from clock 1001.5 on,
+once t passes 2^-10 s. The same test reads every bench's clock back against the PULSE it stands
+for, over the first clocks and at clock 4100. The settle bench holds its last phase 2, so its
+clock is a PWL without a repeat, with a point at every edge.
+
 ## ota_ac
 
 The OTA is loaded with the int1 load (1.5 pF on each output) and biased with 1 µA into `VBN`.
@@ -55,7 +80,7 @@ with the same command.
 ## sndr
 
 The modulator runs from ideal supplies and references (VREFP 2.0 V, VREFN 1.0 V, VCM 1.5 V), a
-1.024 MHz CLK with 0.1 ns edges and 2 µA sunk into `VBN` for the two OTAs' bias diodes, until
+1.024 MHz CLK with 0.1 ns edges (a PWL source, see above) and 2 µA sunk into `VBN` for the two OTAs' bias diodes, until
 the bias cell takes its place. The input is a -6 dBFS sine (0.2506 V on each input, 0.5012 V
 differential peak) at bin 3 of the 4096-clock record, 750 Hz, so harmonics 2 to 5 fall in the
 band. DOUT carries 50 fF.
