@@ -146,12 +146,14 @@ def test_band_without_a_bin_fails():
         residuals.inband_power(np.full(4096, np.nan), BAND_HZ, CLOCK_HZ)
 
 
-def test_record_just_long_enough_for_the_band():
-    # e2 of 258 clocks holds 256 samples, exactly one bin of 4 kHz at 1.024 MHz
-    samples = loop(258)
-    assert residuals.figures(samples, BENCH)["clocks"] == 258
-    with pytest.raises(ResidualError, match="too few to resolve"):
-        residuals.figures(samples, BENCH, clocks=257)
+def test_record_of_1024_clocks_is_just_long_enough():
+    # 1024 clocks hold four bins of the 4 kHz band at 1.024 MHz
+    samples = loop(1024)
+    assert residuals.figures(samples, BENCH)["clocks"] == 1024
+    with pytest.raises(ResidualError, match="1023 clocks are too few"):
+        residuals.figures(samples, BENCH, clocks=1023)
+    with pytest.raises(ResidualError, match="1023 clocks are too few"):
+        residuals.figures({name: values[:1023] for name, values in samples.items()}, BENCH)
 
 
 # comparison
@@ -214,23 +216,23 @@ def test_nan_fails(tmp_path):
 
 @pytest.mark.parametrize("shift_s, passes", [(2e-9, False), (1.1e-9, False), (-1.1e-9, False), (0.9e-9, True)])
 def test_spacing_off_by_more_than_a_nanosecond_fails(shift_s, passes):
-    samples = loop(512)
+    samples = loop(1024)
     samples["time"][200] += shift_s
     if passes:
-        assert residuals.figures(samples, BENCH)["clocks"] == 512
+        assert residuals.figures(samples, BENCH)["clocks"] == 1024
     else:
         with pytest.raises(ResidualError, match="apart"):
             residuals.figures(samples, BENCH)
 
 
 def test_too_few_rows_fail():
-    samples = loop(32)
-    assert len(residuals.first_rows(samples)["time"]) == 32
-    short = {name: values[:31] for name, values in samples.items()}
-    with pytest.raises(ResidualError, match="31 clocks are too few"):
+    samples = loop(1024)
+    assert len(residuals.first_rows(samples)["time"]) == 1024
+    short = {name: values[:1023] for name, values in samples.items()}
+    with pytest.raises(ResidualError, match="1023 clocks are too few"):
         residuals.first_rows(short)
-    with pytest.raises(ResidualError, match="31 clocks are too few"):
-        residuals.first_rows(samples, 31)
+    with pytest.raises(ResidualError, match="1023 clocks are too few"):
+        residuals.first_rows(samples, 1023)
 
 
 def test_clocks_beyond_the_record_fail():
@@ -239,10 +241,10 @@ def test_clocks_beyond_the_record_fail():
 
 
 def test_clocks_take_the_first_rows():
-    clocks = 1024
-    late = np.where(np.arange(clocks) >= 600, 1e-3, 0.0) * np.random.default_rng(9).normal(0, 1, clocks)
+    clocks = 2048
+    late = np.where(np.arange(clocks) >= 1200, 1e-3, 0.0) * np.random.default_rng(9).normal(0, 1, clocks)
     samples = loop(clocks, first=late)
-    assert residuals.figures(samples, BENCH, clocks=512)["inband_v2"] < 1e-20
+    assert residuals.figures(samples, BENCH, clocks=1024)["inband_v2"] < 1e-20
     assert residuals.figures(samples, BENCH)["inband_v2"] > 1e-10
 
 
@@ -255,23 +257,46 @@ def run(capsys, *arguments):
 
 def test_one_run_reports_its_figures(tmp_path, capsys):
     report = tmp_path / "report.json"
-    code, out, err = run(capsys, SIZING, write(tmp_path / "run.txt", loop(512)), report)
+    code, out, err = run(capsys, SIZING, write(tmp_path / "run.txt", loop(1024)), report)
     assert code == 0, err
     assert "PASS" not in out and "FAIL" not in out
     found = json.loads(report.read_text())
-    assert found["run"]["clocks"] == 512
+    assert found["run"]["clocks"] == 1024
     assert "pass" not in found
 
 
-def test_ideal_runs_of_unequal_length_pass_over_the_shorter(tmp_path, capsys):
+@pytest.mark.parametrize("clocks", [[], ["--clocks", 1024]], ids=["overlap", "asked"])
+@pytest.mark.parametrize("swapped", [False, True])
+def test_ideal_runs_of_unequal_length_pass_over_the_shorter(tmp_path, capsys, clocks, swapped):
     report = tmp_path / "report.json"
-    code, out, err = run(capsys, SIZING, write(tmp_path / "run.txt", loop(4096)),
-                         write(tmp_path / "reference.txt", loop(512)), report, "--clocks", 512)
+    files = [write(tmp_path / "long.txt", loop(4096)), write(tmp_path / "short.txt", loop(1024))]
+    code, out, err = run(capsys, SIZING, *(files[::-1] if swapped else files), report, *clocks)
     assert code == 0, err
     assert out.splitlines()[-1] == "residuals: PASS"
     found = json.loads(report.read_text())
-    assert found["run"]["clocks"] == found["reference"]["clocks"] == 512
+    assert found["clocks"] == found["run"]["clocks"] == found["reference"]["clocks"] == 1024
     assert found["pass"] is True
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+@pytest.mark.parametrize("short", [1023, 0], ids=["1023 clocks", "empty"])
+def test_overlap_under_1024_clocks_fails(tmp_path, capsys, short, swapped):
+    full = loop(4096)
+    files = [write(tmp_path / "long.txt", full),
+             write(tmp_path / "short.txt", {name: values[:short] for name, values in full.items()})]
+    code, out, err = run(capsys, SIZING, *(files[::-1] if swapped else files), tmp_path / "report.json")
+    assert code == 2
+    assert f"{short} clocks are too few" in err
+    assert "PASS" not in out and "FAIL" not in out
+
+
+def test_records_that_start_on_different_clocks_fail(tmp_path, capsys):
+    late = loop(1025)
+    late = {name: values[1:] for name, values in late.items()}
+    code, _, err = run(capsys, SIZING, write(tmp_path / "run.txt", loop(1024)), write(tmp_path / "late.txt", late),
+                       tmp_path / "report.json")
+    assert code == 2
+    assert "not on the same clock" in err
 
 
 def test_noisy_run_fails(tmp_path, capsys):
@@ -288,15 +313,15 @@ def test_noisy_run_fails(tmp_path, capsys):
 
 
 def test_command_line_errors_exit_non_zero(tmp_path, capsys):
-    samples = write(tmp_path / "run.txt", loop(512))
+    samples = write(tmp_path / "run.txt", loop(1024))
     code, out, err = run(capsys, SIZING, tmp_path / "absent.txt", samples, tmp_path / "report.json")
     assert code == 2
     assert "absent.txt: missing" in err
     assert "PASS" not in out
 
-    code, _, err = run(capsys, SIZING, samples, samples, tmp_path / "report.json", "--clocks", 513)
+    code, _, err = run(capsys, SIZING, samples, samples, tmp_path / "report.json", "--clocks", 1025)
     assert code == 2
-    assert "fewer than the 513" in err
+    assert "fewer than the 1025" in err
 
     code, _, err = run(capsys, SIZING, samples, samples)
     assert code == 2

@@ -13,7 +13,9 @@ from meshsizer import sizing_file
 COLUMNS = ("time", "u", "v1", "v2", "y")
 BENCH_KEYS = ("coefficients", "reference_span_v", "band_hz", "clock_hz", "residual_limit_v2", "noise_target_v2")
 COEFFICIENTS = ("a1", "a2", "b2")
-MINIMUM_ROWS = 32
+# 1024 clocks hold four bins of the 4 kHz band, the fewest that the mean and the Hann window leave
+# any of
+MINIMUM_ROWS = 1024
 SPACING_TOLERANCE_S = 1e-9
 UNDECIDED = 0.5
 
@@ -99,6 +101,19 @@ def first_rows(samples, clocks=None):
     return {name: values[:wanted] for name, values in samples.items()}
 
 
+def overlap(records, clocks=None):
+    """The clocks that every record holds, which must start at the same time."""
+    if clocks is None:
+        clocks = min(len(record["time"]) for record in records)
+    records = [first_rows(record, clocks) for record in records]
+    start = records[0]["time"][0]
+    for record in records[1:]:
+        if abs(record["time"][0] - start) > SPACING_TOLERANCE_S:
+            raise ResidualError(f"the records start {start * 1e6:.6f} us and {record['time'][0] * 1e6:.6f} us, "
+                                f"not on the same clock")
+    return records
+
+
 def check_spacing(time, clock_hz):
     period = 1 / clock_hz
     steps = np.diff(time)
@@ -142,13 +157,7 @@ def inband_power(x, band_hz, clock_hz):
 def figures(samples, bench, clocks=None):
     check_spacing(samples["time"], bench["clock_hz"])
     samples = first_rows(samples, clocks)
-
-    # e2 holds two samples fewer than the record and still needs one whole bin in the band
     rows = len(samples["time"])
-    needed = math.ceil(bench["clock_hz"] / bench["band_hz"]) + 2
-    if rows < needed:
-        raise ResidualError(f"{rows} clocks are too few to resolve the {bench['band_hz']:g} Hz band, "
-                            f"the check needs at least {needed}")
 
     coefficients = bench["coefficients"]
     first, second = residuals(samples, coefficients, bench["reference_span_v"])
@@ -175,12 +184,20 @@ def compare(run, reference, limit_v2):
     return {"difference_v2": difference, "limit_v2": limit_v2, "pass": abs(difference) <= limit_v2}
 
 
-def measure(path, bench, clocks):
-    samples = read_samples(path)
+def measure(paths, bench, clocks):
+    """Figures of each record over the clocks that all of them hold, or over the first CLOCKS."""
+    records = [read_samples(path) for path in paths]
     try:
-        return figures(samples, bench, clocks)
+        records = overlap(records, clocks)
     except ResidualError as error:
-        raise ResidualError(f"{path}: {error}") from None
+        raise ResidualError(f"{' and '.join(str(path) for path in paths)}: {error}") from None
+    found = []
+    for path, record in zip(paths, records):
+        try:
+            found.append(figures(record, bench))
+        except ResidualError as error:
+            raise ResidualError(f"{path}: {error}") from None
+    return found
 
 
 def table(run, reference=None):
@@ -203,7 +220,7 @@ def main(argv=None):
     parser.add_argument("sizing", help="modulator sizing, such as build/sizing/dsm2.json")
     parser.add_argument("files", nargs="+", metavar="FILE",
                         help="samples of the run, then optionally of the reference run, then the JSON report")
-    parser.add_argument("--clocks", type=int, help="use the first N clocks of each run")
+    parser.add_argument("--clocks", type=int, help="use the first N clocks of each run, instead of all that both hold")
     args = parser.parse_intermixed_args(argv)
     if len(args.files) not in (2, 3):
         parser.error("give the run's samples, optionally the reference's samples, and the JSON report")
@@ -216,13 +233,13 @@ def main(argv=None):
         if report_path.suffix != ".json":
             raise ResidualError(f"the report {report_path} must be a .json file")
         bench = read_bench(args.sizing)
-        measured = [measure(path, bench, args.clocks) for path in samples]
+        measured = measure(samples, bench, args.clocks)
         report = {
             "sizing": str(args.sizing),
             "band_hz": bench["band_hz"],
             "clock_hz": bench["clock_hz"],
             "noise_target_v2": bench["noise_target_v2"],
-            "clocks": args.clocks,
+            "clocks": measured[0]["clocks"],
             "run": {"samples": str(samples[0]), **measured[0]},
         }
         if len(measured) == 2:
