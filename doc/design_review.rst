@@ -337,6 +337,76 @@ and no circuit, so its circuit figures are estimates.
      - medium
      - No floating node sees a slow edge and every floating node is recharged each clock, shown
        by complete 4096-clock runs at every CI point and at CLK edges of 0.1 and 5 ns.
-     - the convergence runs in ``doc/simulation_cost.md``: no 4096-clock run completed at tt, ss,
-       ff, three mismatch samples or 5 ns CLK edges. Every run stopped at a CLK edge, between
-       clock 7 and 1107, so this finding stays open and the SNDR rows stay pending
+     - the convergence runs in ``doc/simulation_cost.md``: with PULSE clocks no 4096-clock run
+       completed; with PWL clocks ss and two mismatch samples completed and tt, ff and the third
+       sample stopped at clocks 4040.5, 537.5 and 3333.5, so this finding stays open and the SNDR
+       rows stay pending. The 5 ns CLK edge is not run again yet
+
+Fourth review of the plan
+-------------------------
+
+The first whole-modulator runs stopped at clock edges, and the plan changed: every testbench clock
+became a PWL source, and the SNDR rows stand as 'tool:' rows while an own analysis with an
+iteration-limited copy of PSP103 gives the design's SNDR. One reviewer with only the requirements
+and the plan worked cases through the change by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The stand-in is accepted only if its bits equal the kit model's. Where ``$limit`` clamps an
+       iterate the two binaries take different Newton paths and accurate runs part within a few
+       clocks, so the stand-in would be rejected at every corner.
+     - high
+     - Equivalence is shown where it can be decided: both binaries driven at their terminals by
+       the same waveforms must agree to rounding, and the runs are compared by per-clock
+       residuals, never by bits.
+     - not built yet (the SNDR analysis with the limited copy); the residual comparison it will
+       use is ``meshsizer/check/residuals.py``
+   * - V2
+     - A kit run that stops before the first compared clock leaves an empty overlap that passes by
+       default, and 269 clocks hold about one bin of the 4 kHz band.
+     - high
+     - The run comparison needs at least 1024 clocks, and fewer fails it, an empty overlap
+       included.
+     - ``meshsizer/check/residuals.py`` takes the clocks that both records hold, which must start
+       on the same clock, and fails under 1024; ``tests/test_check_residuals.py`` (1023 clocks
+       and an empty record fail in either order, 1024 pass, records that start a clock apart
+       fail)
+   * - V3
+     - At 1.12 s per clock and 1.6 for extraction a 4096-clock run takes about 123 min against T
+       of about 12 min, so the SNDR rows would not enter CI even if ngspice recovered, and a
+       'tool:' reason alone would hide that.
+     - high
+     - A 'tool:' reason states the mechanism and the cost of a complete run against T, and the
+       row is dropped only when an extracted run with the kit's models completes within T.
+     - the reasons of the SNDR rows in ``signoff/pending``, which name the stop, the node and the
+       cost against T; the cost of the complete PWL runs in ``doc/simulation_cost.md``
+   * - V4
+     - Completing under an iteration-limited model does not clear a circuit, and at one stop per
+       270 clocks the power bench's 15 points of 80 clocks would all complete only about 3 % of
+       the time.
+     - high
+     - A stop is the tool's only when the node where its runaway starts holds a defined potential
+       and the same run completes under the limited copy. The floating-node rule is applied
+       first, to the comparator's latch nodes, and every stop fails its row.
+     - the runaway probe ``study/transient_stops/railwatch.py`` and the complete and stopped runs
+       of ``sndr`` and ``power`` with PWL clocks in ``doc/simulation_cost.md``: every traced stop
+       starts at the comparator's tail node as P1 rises, a node that the tail device or the input
+       pair recharges every clock, and three of six 4096-clock runs completed; four reset devices
+       in the comparator, tried first, stopped four of six runs within 900 clocks and were taken
+       back; PWL clocks in every bench (``tests/test_netlist_clock.py``). The SNDR and supply
+       rows stay pending until the limited copy of the SNDR analysis runs the stopped cases
+   * - V5
+     - The stand-in runs signoff's SNDR testbench with its own corners, mismatch draws and limits,
+       which makes it a runner and judge of what the sign-off command checks.
+     - medium
+     - The stand-in is analysis that counts for no row, with its own fixed-seed samples, printed
+       beside the pending rows with the model named.
+     - not built yet (the SNDR analysis with the limited copy)

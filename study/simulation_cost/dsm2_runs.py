@@ -48,6 +48,12 @@ CASES = {
     "full_edge_5n": ("tt", 27, 3.3, 4096, {"clock_edge": 5e-9}),
     "full": ("tt", 27, 3.3, 4096, {}),
     "full_20n": ("tt", 27, 3.3, 4096, {"tmax": 20e-9}),
+    "pwl_tt": ("tt", 27, 3.3, 4096, {}),
+    "pwl_ss": ("ss", 125, 3.0, 4096, {}),
+    "pwl_ff": ("ff", -40, 3.6, 4096, {}),
+    "pwl_sample_1": ("tt", 27, 3.3, 4096, {"sample": 1}),
+    "pwl_sample_2": ("tt", 27, 3.3, 4096, {"sample": 2}),
+    "pwl_sample_3": ("tt", 27, 3.3, 4096, {"sample": 3}),
 }
 
 
@@ -80,6 +86,8 @@ def figures(log, period, clocks_run):
 
 def run_case(name, netlists, tag=""):
     corner, temp, vdd, clocks, settings = CASES[name]
+    settings = dict(settings)
+    sample = settings.pop("sample", None)
     sizing = json.loads(SIZING.read_text())
     bench = sizing["bench"]
     folder = OUTPUT / (name + tag)
@@ -88,6 +96,9 @@ def run_case(name, netlists, tag=""):
     folder.mkdir(parents=True)
     passive = PASSIVES[corner]
     models = "\n".join([kit.mos_lib(corner)] + kit.passive_libs(passive, passive))
+    if sample is not None:
+        # signoff's mismatch samples: the kit's mismatch sections and one seed per sample
+        models = "\n".join(line + "_mismatch" for line in models.splitlines()) + f"\n.option seed={sample}"
     cells = [str((Path(netlists) / f"{cell}.spice").resolve()) for cell in CELLS]
     render.bench("sndr", SIZING, folder / "deck.sp", standalone=True, models=models, cell_netlists=cells,
                  temp=temp, vdd=vdd, run_clocks=clocks, **settings)

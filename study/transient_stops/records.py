@@ -1,0 +1,72 @@
+"""Figures of the sndr runs of dsm2: clocks reached, the stop, and the SNDR of a complete record
+beside the behavioural model's SNDR for the same input samples."""
+
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from meshsizer.dsm import fft, model  # noqa: E402
+
+STOP = re.compile(r"Timestep too small; time = ([0-9.e+-]+).*?trouble with node \"([^\"]+)\"", re.S)
+
+
+def ideal(bench, warmup, clocks):
+    """The model's bits for the bench's input, sampled where the deck samples it, after the warm-up."""
+    period = bench["period_s"]
+    times = (np.arange(warmup + clocks) + 1) * period - bench["sample_before_s"]
+    frequency = bench["signal_bin"] / (bench["clocks"] * period)
+    u = 2 * bench["amplitude_v"] * np.sin(2 * np.pi * frequency * times)
+    c = bench["coefficients"]
+    loop = model.Loop(a1=c["a1"], b1=1.0, a2=c["a2"], b2=c["b2"], reference=bench["reference_span_v"])
+    return model.second_order(u, loop)[warmup:]
+
+
+def figures(folder, bench):
+    folder = Path(folder)
+    log = (folder / "deck.log").read_text(errors="replace").replace("\r", "\n")
+    found = {"run": folder.name}
+    stop = STOP.search(log)
+    period = bench["period_s"]
+    if stop:
+        found["stopped_at_clock"] = float(stop.group(1)) / period
+        found["node"] = stop.group(2)
+    samples = folder / "sndr_samples.txt"
+    rows = np.loadtxt(samples, skiprows=1, ndmin=2) if samples.exists() else np.empty((0, 5))
+    found["clocks_recorded"] = len(rows)
+    seconds = re.search(r"Total analysis time \(seconds\) = ([0-9.e+-]+)", log)
+    iterations = re.search(r"Total iterations = (\d+)", log)
+    reached = found.get("stopped_at_clock", bench["warmup_clocks"] + bench["clocks"] + 0.5)
+    if seconds and iterations:
+        found["seconds_per_clock"] = float(seconds.group(1)) / reached
+        found["iterations_per_clock"] = int(iterations.group(1)) / reached
+    if len(rows) == bench["clocks"] and not stop:
+        bits = np.where(rows[:, 4] > 0, 1.0, -1.0)
+        circuit = fft.sndr(bits, bench["signal_bin"], bench["band_hz"], bench["clock_hz"], clocks=bench["clocks"])
+        reference = fft.sndr(ideal(bench, bench["warmup_clocks"], bench["clocks"]), bench["signal_bin"],
+                             bench["band_hz"], bench["clock_hz"], clocks=bench["clocks"])
+        found.update({"sndr_db": circuit["sndr_db"], "sfdr_db": circuit["sfdr_db"], "bits": circuit["bits"],
+                      "ideal_sndr_db": reference["sndr_db"], "ones_fraction": float(np.mean(bits > 0))})
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description="figures of dsm2 sndr runs")
+    parser.add_argument("folders", nargs="+")
+    parser.add_argument("--sizing", default=str(ROOT / "build/sizing/dsm2.json"))
+    args = parser.parse_args()
+    bench = json.loads(Path(args.sizing).read_text())["bench"]
+    for folder in args.folders:
+        print(json.dumps({key: (round(value, 3) if isinstance(value, float) and math.isfinite(value) else value)
+                          for key, value in figures(folder, bench).items()}))
+
+
+if __name__ == "__main__":
+    main()

@@ -25,10 +25,13 @@ cap_cmim, and the budget predicts 81.0 dB at -6 dBFS at the typical corner (`mak
 2026-12-23). The clocked comparator, the non-overlapping clock generator and the DAC select
 are built and signed off as cells of their own (`doc/cells.md`). Both integrators and the whole
 modulator exist as schematics with their `sndr`, `settle` and `power` testbenches
-(`doc/testbenches.md`). The integrators settle within the 488 ns row at every corner, but the
-modulator's 4096-clock transient still stops at a clock edge before it ends and costs 1.4 s per
-clock, twelve times the budget, so the `sndr` bench runs in the full sign-off only
-(`doc/simulation_cost.md`). Every row and part
+(`doc/testbenches.md`). The integrators settle within the 488 ns row at every corner. Every testbench clock is a PWL
+source, because ngspice-45's PULSE source drops some edges' breakpoints (`doc/testbenches.md`).
+With it, the first 4096-clock runs of the schematic modulator with the kit's models completed at
+ss and for two of three mismatch samples, while the tt, ff and third-sample runs still stop at a
+Newton runaway that starts in the comparator as phase 1 begins (`doc/simulation_cost.md`). One
+run costs about 1.5 s per clock, twelve times the budget, so the `sndr` bench runs in the full
+sign-off only. Every row and part
 that is not met or not built yet is listed in `signoff/pending`, and the test cases that fail
 today are listed in `tests/misses.md`.
 

@@ -340,7 +340,7 @@ takes as a gain error, so these figures say little about the SNDR. The compariso
 RC-extracted block with a capacitance-only one waits for the layout of dsm2.
 
 ```
-python3 -m meshsizer.check.residuals build/sizing/dsm2.json RUN/sndr_samples.txt REFERENCE/sndr_samples.txt build/reports/residuals.json --clocks 300
+python3 -m meshsizer.check.residuals build/sizing/dsm2.json RUN/sndr_samples.txt REFERENCE/sndr_samples.txt build/reports/residuals.json --clocks 1024
 ```
 
 ## Running it
