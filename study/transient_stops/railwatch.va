@@ -1,6 +1,5 @@
-// A probe for the Newton iterates of a node: it draws no current and prints the node's voltage
-// at every evaluation that finds it outside [low, high], and at every evaluation after dump.
-// Study use only, never in a cell.
+// Probe of a node's Newton iterates for the transient-stop study, never placed in a cell. It draws
+// no current and prints the voltage outside [low, high], and at every evaluation after dump.
 `include "disciplines.vams"
 
 module railwatch(a);

@@ -1,5 +1,4 @@
-"""Figures of the sndr runs of dsm2: clocks reached, the stop, and the SNDR of a complete record
-beside the behavioural model's SNDR for the same input samples."""
+"""Clocks reached, stop and SNDR of dsm2 sndr runs, beside the behavioural model's SNDR for the same input."""
 
 import argparse
 import json

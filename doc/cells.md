@@ -103,13 +103,14 @@ testbench.
 The integrators settle within the 488 ns row at every one of the 45 corner, supply and
 temperature points on the schematic (`signoff sim signoff/dsm2.toml settle`, 2026-12-23): 154 to
 220 ns, worst at ff, 3.0 V and 125 °C, with int1 the slower of the two everywhere. The steps were
-324.0 mV and 121.4 mV at every point. The modulator draws 53.1 to 54.3 µA at 3.3 V where the
-power bench ran to its end (12 of 15 points, `signoff sim signoff/dsm2.toml power`), 52.5 to
-53.5 µA of it from VDD and 0.32 to 0.40 µA from each of VREFP and VREFN. Two OTAs take about
-26 µA each, so the 30 µA stretch row needs the OTA re-sizing. Three points stopped at a clock
-edge (doc/simulation_cost.md). No SNDR of the transistor-level modulator exists yet, because no
-4096-clock run has completed. The behavioural model gives 87.5 dB for the same record (-6 dBFS
-at bin 3, 32 clocks of warm-up, a1 = 1/6, a2 = 1/8, b2 = 1/3).
+324.0 mV and 121.4 mV at every point. The modulator draws 53.1 to 54.3 µA at 3.3 V at the 14 of 15 points where the power bench ran
+to its end with the PWL clock (CI's `signoff run signoff/dsm2.toml` of 2026-12-24), about 26 µA
+in each OTA and 0.32 to 0.40 µA from each of VREFP and VREFN, so the 30 µA stretch row needs the
+OTA re-sizing. With the PWL clock the schematic's 4096-clock sndr runs completed at ss (80.7 dB)
+and for two of three mismatch samples (85.3 and 85.1 dB), without noise sources, against 87.5 dB
+for the behavioural model on the same record (-6 dBFS at bin 3, 32 clocks of warm-up, a1 = 1/6,
+a2 = 1/8, b2 = 1/3). The runs at tt and ff and the third sample stopped
+(`doc/simulation_cost.md`).
 
 ## Comparator
 

@@ -236,9 +236,9 @@ clock times the capacitance-only ratio of 1.60, over 4128 clocks, about 123 minu
 `sndr` bench stays out of CI, in `signoff/sndr.toml` for the full form, and its rows stay in
 `signoff/pending`. It would need to be eleven times cheaper to enter even on eight cores.
 
-### Convergence
+### Convergence with PULSE clocks
 
-No run of 4096 clocks has completed. Every run at the bench's settings stopped with `Timestep
+With PULSE clocks no run of 4096 clocks completed. Every run at the bench's settings stopped with `Timestep
 too small` at a CLK edge, within the first picoseconds of the edge:
 
 | run | settings | stopped at clock | node named |
@@ -311,6 +311,121 @@ point on the edge rather than an error that accumulates. We have not found the d
 evaluation fails. The next step is to run a stopped case with an
 iteration-limited copy of PSP103, built at run time in a study and never kept, to see which
 terminal voltages it limits at the failing edge.
+
+### Convergence with PWL clocks
+
+The PULSE clock was the first cause of the stops above. ngspice-45's PULSE source places itself
+in the period with floor(), and where (t - TD)/PER falls a rounding error short of an integer it
+drops the breakpoint of the edge. The step that follows then crosses the whole 0.1 ns edge at a
+tenth of tmax, it is rejected, and the retry starts from the rejected point, because ngspice
+evaluates OSDI devices at the last iterate. In a clock-into-RC deck the PULSE source loses
+exactly the edges at clocks 5.5, 7.5 and 500.5 and every second edge from clock 1001.5 on, where
+the stops of the table above clustered (`doc/testbenches.md`, `tests/test_netlist_clock.py`).
+Every testbench clock is now a PWL source with a repeat.
+
+The `sndr` bench with the PWL clock, at the bench's settings (reltol 1e-4, trapezoidal, tmax 5 ns,
+KLU) on the schematic with the kit's models and no noise sources, gave the runs below
+(`study/simulation_cost/dsm2_runs.py pwl_tt pwl_ss pwl_ff pwl_sample_1 pwl_sample_2
+pwl_sample_3`, 2026-12-24, read by `study/transient_stops/records.py`). The mismatch samples
+use the kit's mismatch sections with seeds 1 to 3, as signoff's samples do. The ideal SNDR is the
+behavioural model's for the same input samples and warm-up. Six to eight runs shared the eight
+cores.
+
+| run | clocks reached | stop | SNDR (dB) | SFDR (dB) | ideal SNDR (dB) | s per clock | iterations per clock |
+|---|---|---|---|---|---|---|---|
+| tt, 3.3 V, 27 °C | 4040.5 | `vbn`, NaN | | | 87.47 | 1.56 | 1562 |
+| ss, 3.0 V, 125 °C, bcs | 4128.5, complete | | 80.68 | 84.68 | 87.47 | 1.53 | 1507 |
+| ff, 3.6 V, -40 °C, wcs | 537.5 | `vbn`, NaN | | | 87.47 | 1.65 | 1646 |
+| tt, mismatch sample 1 | 4128.5, complete | | 85.27 | 90.78 | 87.47 | 1.57 | 1566 |
+| tt, mismatch sample 2 | 4128.5, complete | | 85.08 | 90.96 | 87.47 | 1.57 | 1568 |
+| tt, mismatch sample 3 | 3333.5 | `vbn`, NaN | | | 87.47 | 1.62 | 1558 |
+
+These are the first complete 4096-clock runs of dsm2 with the kit's models. Three stops remain,
+one in about 6,700 clocks, and each comes half a clock into the count, where CLK rises and the
+clock generator raises P1 a few ns later. A complete run costs about 1.56 s per clock, 107 min
+for 4128 clocks on the schematic, and about 170 min with the laid-out cells at the extraction
+ratio of 1.60, against T = (60 - X)/4 = 5.6 min.
+
+#### Where the runaway starts
+
+ngspice names only the first free node (`vbn`) once a NaN has filled the solution, so we probe
+the Newton iterates themselves. `study/transient_stops/railwatch.py` puts a probe on every net of
+every cell. The probe (`railwatch.va`, compiled by OpenVAF into the run folder) is an OSDI device
+that draws no current and prints its node's voltage at each evaluation where it lies outside the
+rails, or at every evaluation after a given time. A probed run takes a Newton path of its own (the
+ff run stopped at clock 453.5 with probes and at 537.5 without, and one probed power run did not
+stop at all), but every probed run that stopped shows the same start. The first failed attempt of the probed power run at sf, -40 °C
+(`build/study/transient_stops/rw_eq_sf_cold`, stopped at clock 9.5 like the unprobed run) reads:
+
+| iteration | P1 | tail | DP | DN | ON | OP |
+|---|---|---|---|---|---|---|
+| accepted point | 0.09 | 0.92 | 2.45 | 2.45 | 3.30 | 3.30 |
+| 1 | 0.52 | 1.00 | 2.55 | 2.55 | 3.31 | 3.31 |
+| 2 | 1.48 | 1.18 | 2.77 | 2.77 | 3.35 | 3.35 |
+| 3 | 1.36 | -1.35 | 2.74 | 2.74 | 3.35 | 3.35 |
+| 4 | 1.27 | -0.36 | -0.82 | -0.90 | 3.27 | 3.27 |
+| 5 to 8 | 1.3 | -0.4 to -0.1 | -0.1 to 0.5 | -0.3 to 0 | 1.5 to 2.0 | 1.9 to 2.5 |
+| 9 | -40 | 597 | -8962 | 2516 | 10980 | -17920 |
+
+The attempt is a step of 0.17 ns in which P1 rises from 0.1 to 1.4 V, so the comparator's tail
+device turns on within one step. Newton first throws the tail node 1.35 V below ground, then pulls
+DP and DN down from 2.7 V to below ground, and the latch then regenerates inside the Newton loop
+until its nodes stand at kilovolts and PSP103 returns a NaN. The NaN then fills every retry. The
+probed 4096-clock run at ff (`build/study/transient_stops/railwatch_ff2`, stopped at clock 453.5)
+shows the same order in a step of 0.11 ns: the tail at -1.92 V in the second iteration, DP and DN
+at 0 V in the fourth, and the latch at -170 and 146 V in the sixth.
+
+The node where the runaway starts, the comparator's tail, holds a defined potential in both
+phases. In phase 1 the tail device joins it to VSS. In phase 2 the input pair recharges it every
+clock from DP and DN, which the equalizer joins and the cross-coupled nmos devices recharge from
+ON and OP, and those the reset devices hold at VDD. By the plan's rule the stop is then the tool's
+once the same whole run completes under the iteration-limited copy of PSP103, which the SNDR
+analysis builds. Until then the stops fail their rows and the reasons in `signoff/pending` name
+them.
+
+#### Four reset devices in the comparator
+
+The floating-node rule was applied first to the comparator's inner nodes, whose potential in
+phase 2 is set only by subthreshold currents. A variant with DP and DN each reset to VDD by a
+pmos device instead of the equalizer (21 devices) held every comparator row on the extracted cell
+(memory 0 mV, decision 2.38 to 5.17 ns, static current at most 0.80 nA, `signoff sim
+signoff/dsm2.toml comp_tran`, 2026-12-24), but it made the runs stop sooner:
+
+| run | equalizer (the design) | four reset devices |
+|---|---|---|
+| tt | 4040.5 | 860.5 |
+| ss | complete | no stop in 71 min, about 3000 clocks, when the run was ended |
+| ff | 537.5 | complete, 86.65 dB |
+| sample 1 | complete | 535.5 |
+| sample 2 | complete | 73.5 |
+| sample 3 | 3333.5 | 103.5 |
+| power bench, 15 points of 80 clocks | 1 stop (sf, -40 °C, clock 9.5, with the clock generator's slow devices at 1.72 µm) | 4 stops (clocks 21.5 to 78.5) |
+
+Its probed power runs at fs, 125 °C and sf, -40 °C stopped at clock 37.5 with the same start at
+the tail node. Holding DP and DN at VDD until P1 passes VDD - |Vtp| lets the tail device pull the
+tail node down against the pair alone, and the tail node led every runaway in either form. So
+the variant was taken back, and the comparator keeps its equalizer.
+
+#### The power bench and the dac_swap copy
+
+The `power` bench runs 16 clocks of warm-up and 64 measured clocks at the 15 points of the
+supply-current row. In CI's short sign-off of the clean clone of 2026-12-24 (schematic dsm2,
+`signoff run signoff/dsm2.toml`), 14 points ran all 80 clocks and drew 53.13 to 54.33 µA, and
+tt at -40 °C stopped at clock 79.5, again as P1 rose. A probed rerun of that point
+(`railwatch.py --rerun`) ran to its end, so its start was not traced. The earlier CI run with
+PULSE clocks had stopped at one point too (ff, 27 °C, clock 7.5).
+
+| point at 3.3 V | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| tt | stopped at clock 79.5 | 53.71 µA | 54.13 µA |
+| ss | 53.13 µA | 53.54 µA | 53.97 µA |
+| ff | 53.48 µA | 53.92 µA | 54.33 µA |
+| sf | 53.19 µA | 53.63 µA | 54.06 µA |
+| fs | 53.39 µA | 53.80 µA | 54.22 µA |
+
+The dac_swap copy (int1's references swapped, `dsm2_runs.py pwl_tt` on a patched netlist) stopped
+at clock 440.5 with the PWL clock, against 500.5 with PULSE, so the fault still gets no SNDR
+figure from the kit's models.
 
 ### Residuals
 
