@@ -13,8 +13,8 @@ from meshsizer import sizing_file
 COLUMNS = ("time", "u", "v1", "v2", "y")
 BENCH_KEYS = ("coefficients", "reference_span_v", "band_hz", "clock_hz", "residual_limit_v2", "noise_target_v2")
 COEFFICIENTS = ("a1", "a2", "b2")
-# 1024 clocks hold four bins of the 4 kHz band, the fewest that the mean and the Hann window leave
-# any of
+# 1024 clocks hold four bins of the 4 kHz band. Fewer leave little beside the mean and the Hann
+# window's main lobe.
 MINIMUM_ROWS = 1024
 SPACING_TOLERANCE_S = 1e-9
 UNDECIDED = 0.5
