@@ -18,6 +18,7 @@ SIZING = ROOT / "build/sizing/dsm2.json"
 CELLS = ("ota", "int1", "int2", "comp", "clkgen", "dacsel", "dsm2")
 PASSIVES = {"tt": "typ", "ss": "bcs", "ff": "wcs", "sf": "typ", "fs": "typ"}
 OUTPUT = ROOT / "build/study/simulation_cost/dsm2"
+STOP = re.compile(r"Timestep too small; time = ([0-9.e+-]+).*?trouble with node \"([^\"]+)\"", re.S)
 
 # name: corner, temperature, supply, clocks after the warm-up, and the bench settings changed
 CASES = {
@@ -63,7 +64,7 @@ def figures(log, period, clocks_run):
         match = re.search(rf"{name}(?: \(seconds\))?\s*=\s*([0-9.e+-]+)", log)
         return float(match.group(1)) if match else None
 
-    stop = re.search(r"Timestep too small; time = ([0-9.e+-]+).*?trouble with node \"([^\"]+)\"", log.replace("\r", "\n"))
+    stop = STOP.search(log.replace("\r", "\n"))
     reached = float(stop.group(1)) / period if stop else clocks_run
     # ngspice counts an aborted transient twice in its transient totals, so the run totals are used
     seconds = value("Total analysis time")
@@ -84,6 +85,16 @@ def figures(log, period, clocks_run):
     return found
 
 
+def model_lines(corner, sample=None):
+    """The kit's model sections at a corner, or at its mismatch sample as signoff draws it."""
+    passive = PASSIVES[corner]
+    models = "\n".join([kit.mos_lib(corner)] + kit.passive_libs(passive, passive))
+    if sample is not None:
+        # signoff's mismatch samples: the kit's mismatch sections and one seed per sample
+        models = "\n".join(line + "_mismatch" for line in models.splitlines()) + f"\n.option seed={sample}"
+    return models
+
+
 def run_case(name, netlists, tag=""):
     corner, temp, vdd, clocks, settings = CASES[name]
     settings = dict(settings)
@@ -94,11 +105,7 @@ def run_case(name, netlists, tag=""):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    passive = PASSIVES[corner]
-    models = "\n".join([kit.mos_lib(corner)] + kit.passive_libs(passive, passive))
-    if sample is not None:
-        # signoff's mismatch samples: the kit's mismatch sections and one seed per sample
-        models = "\n".join(line + "_mismatch" for line in models.splitlines()) + f"\n.option seed={sample}"
+    models = model_lines(corner, sample)
     cells = [str((Path(netlists) / f"{cell}.spice").resolve()) for cell in CELLS]
     render.bench("sndr", SIZING, folder / "deck.sp", standalone=True, models=models, cell_netlists=cells,
                  temp=temp, vdd=vdd, run_clocks=clocks, **settings)

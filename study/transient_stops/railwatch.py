@@ -12,11 +12,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "study" / "simulation_cost"))
+
+from dsm2_runs import CELLS, STOP, model_lines  # noqa: E402
 from meshsizer import kit  # noqa: E402
 from meshsizer.netlist import render  # noqa: E402
 
-CELLS = ("ota", "int1", "int2", "comp", "clkgen", "dacsel", "dsm2")
-PASSIVES = {"tt": "typ", "ss": "bcs", "ff": "wcs", "sf": "typ", "fs": "typ"}
 LINE = re.compile(r"^OSDI\(debug\) (\S+): railwatch ([-+0-9.e]+) ([-+0-9.einfa]+)", re.I)
 SUPPLIES = {"VDD", "VSS"}
 
@@ -67,10 +68,7 @@ def run(corner, temp, vdd, clocks, folder, sample=None, settings=None, dump=1.0)
         path = folder / f"{cell}.spice"
         path.write_text(watched((ROOT / "build/netlist" / f"{cell}.spice").read_text()))
         cells.append(str(path))
-    passive = PASSIVES[corner]
-    models = "\n".join([kit.mos_lib(corner)] + kit.passive_libs(passive, passive))
-    if sample is not None:
-        models = "\n".join(line + "_mismatch" for line in models.splitlines()) + f"\n.option seed={sample}"
+    models = model_lines(corner, sample)
     models += f"\n.model railwatch railwatch high={vdd + 1.0} low=-1.0 dump={dump:.9e}"
     deck = folder / "deck.sp"
     render.bench("sndr", ROOT / "build/sizing/dsm2.json", deck, standalone=True, models=models, cell_netlists=cells,
@@ -106,7 +104,7 @@ def summary(log_path, keep=40):
             first[name] = (time, value)
             order.append(name)
     log = Path(log_path).read_text(errors="replace").replace("\r", "\n")
-    stop = re.search(r"Timestep too small; time = ([0-9.e+-]+).*?trouble with node \"([^\"]+)\"", log, re.S)
+    stop = STOP.search(log)
     return {"excursions": count, "first": [(name, *first[name]) for name in order[:keep]],
             "stop": (float(stop.group(1)), stop.group(2)) if stop else None}
 

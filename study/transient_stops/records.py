@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -12,9 +11,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from meshsizer.dsm import fft, model  # noqa: E402
+sys.path.insert(0, str(ROOT / "study" / "simulation_cost"))
 
-STOP = re.compile(r"Timestep too small; time = ([0-9.e+-]+).*?trouble with node \"([^\"]+)\"", re.S)
+import dsm2_runs  # noqa: E402
+from meshsizer.dsm import fft, model, sndr_post  # noqa: E402
 
 
 def ideal(bench, warmup, clocks):
@@ -29,30 +29,19 @@ def ideal(bench, warmup, clocks):
 
 
 def figures(folder, bench):
+    """The stop and cost that dsm2_runs reads from the log, and for a complete record its SNDR, read by the
+    bench's own post script, beside the model's."""
     folder = Path(folder)
-    log = (folder / "deck.log").read_text(errors="replace").replace("\r", "\n")
-    found = {"run": folder.name}
-    stop = STOP.search(log)
-    period = bench["period_s"]
-    if stop:
-        found["stopped_at_clock"] = float(stop.group(1)) / period
-        found["node"] = stop.group(2)
-    samples = folder / "sndr_samples.txt"
-    rows = np.loadtxt(samples, skiprows=1, ndmin=2) if samples.exists() else np.empty((0, 5))
-    found["clocks_recorded"] = len(rows)
-    seconds = re.search(r"Total analysis time \(seconds\) = ([0-9.e+-]+)", log)
-    iterations = re.search(r"Total iterations = (\d+)", log)
-    reached = found.get("stopped_at_clock", bench["warmup_clocks"] + bench["clocks"] + 0.5)
-    if seconds and iterations:
-        found["seconds_per_clock"] = float(seconds.group(1)) / reached
-        found["iterations_per_clock"] = int(iterations.group(1)) / reached
-    if len(rows) == bench["clocks"] and not stop:
-        bits = np.where(rows[:, 4] > 0, 1.0, -1.0)
-        circuit = fft.sndr(bits, bench["signal_bin"], bench["band_hz"], bench["clock_hz"], clocks=bench["clocks"])
-        reference = fft.sndr(ideal(bench, bench["warmup_clocks"], bench["clocks"]), bench["signal_bin"],
-                             bench["band_hz"], bench["clock_hz"], clocks=bench["clocks"])
-        found.update({"sndr_db": circuit["sndr_db"], "sfdr_db": circuit["sfdr_db"], "bits": circuit["bits"],
-                      "ideal_sndr_db": reference["sndr_db"], "ones_fraction": float(np.mean(bits > 0))})
+    log = (folder / "deck.log").read_text(errors="replace")
+    found = {"run": folder.name, **dsm2_runs.figures(log, bench["period_s"], bench["warmup_clocks"] + bench["clocks"] + 0.5)}
+    if found["stopped_at_node"]:
+        return found
+    bits = sndr_post.read_samples(folder / "sndr_samples.txt", bench["clocks"], bench["clock_hz"])
+    circuit = fft.sndr(bits, bench["signal_bin"], bench["band_hz"], bench["clock_hz"], clocks=bench["clocks"])
+    reference = fft.sndr(ideal(bench, bench["warmup_clocks"], bench["clocks"]), bench["signal_bin"],
+                         bench["band_hz"], bench["clock_hz"], clocks=bench["clocks"])
+    found.update({"sndr_db": circuit["sndr_db"], "sfdr_db": circuit["sfdr_db"], "bits": circuit["bits"],
+                  "ideal_sndr_db": reference["sndr_db"], "ones_fraction": float(np.mean(bits > 0))})
     return found
 
 
