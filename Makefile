@@ -32,7 +32,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 # point the installed package at that copy; 'make install' installs again.
 INSTALLED := $(BUILD)/installed.stamp
 
-.PHONY: symmetry crossings all install crosssim-ota crosssim-switches crosssim-comp crosssim-clkgen tables slice pygmid charts model model-plot size netlist gds crosssim signoff signoff-full test clean
+.PHONY: sndr-standin sndr-standin-identity symmetry crossings all install crosssim-ota crosssim-switches crosssim-comp crosssim-clkgen tables slice pygmid charts model model-plot size netlist gds crosssim signoff signoff-full test clean
 
 all: model size gds netlist
 
@@ -156,6 +156,39 @@ crossings: all
 symmetry: $(BUILD)/gds/comp.gds $(BUILD)/netlist/comp.spice | $(INSTALLED)
 	signoff extract signoff/dsm2.toml comp
 	$(PYTHON) -m meshsizer.check.symmetry $(BUILD)/extracted/comp.spice INP:INN DP:DN ON:OP SN:SP QB:Q
+
+# The project's SNDR analysis under an iteration-limited copy of PSP103, which counts for no row of
+# the specification (doc/sndr_standin.md). The copy is compiled here from the kit's own Verilog-A
+# source and the committed patch; sign-off never loads it.
+STANDIN := $(BUILD)/standin
+LIMITED_OSDI := $(STANDIN)/psp103_limited.osdi
+STANDIN_CASES := design/sndr_standin.toml
+PSP103_SOURCE = $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a/psp103
+
+$(LIMITED_OSDI): meshsizer/standin/psp103_limit.patch
+	test -f $(PSP103_SOURCE)/psp103.va || { echo "no PSP103 source under $(PSP103_SOURCE)"; exit 1; }
+	rm -rf $(STANDIN)/psp103 && mkdir -p $(STANDIN) && cp -r $(PSP103_SOURCE) $(STANDIN)/psp103
+	patch -p1 --quiet -d $(STANDIN)/psp103 < meshsizer/standin/psp103_limit.patch
+	openvaf -D__NGSPICE__ --target_cpu generic -o $@ $(STANDIN)/psp103/psp103.va
+
+# Hours of ngspice on every core: the step screen, the points under the copy and the kit's runs
+# beside them, the stops of the modulator-transient issue run whole under the copy, then the
+# report (doc/sndr_standin_figures.md) and last the identity of the two binaries, which fails the
+# target where they differ. STANDIN_JOBS sets the runs side by side.
+STANDIN_JOBS ?= 8
+sndr-standin: all $(LIMITED_OSDI)
+	$(PYTHON) -m meshsizer.standin.fault_copy tests/faults/dac_swap.patch --out $(STANDIN)/faults
+	$(PYTHON) -m meshsizer.standin.runs $(STANDIN_CASES) --screen --model limited --jobs $(STANDIN_JOBS)
+	$(PYTHON) -m meshsizer.standin.runs $(STANDIN_CASES) --model limited kit --jobs $(STANDIN_JOBS)
+	$(PYTHON) -m meshsizer.standin.runs $(STANDIN_CASES) --stops --model limited kit --jobs $(STANDIN_JOBS)
+	$(PYTHON) -m meshsizer.standin.report $(STANDIN_CASES) $(STANDIN)/report.json doc/sndr_standin_figures.md
+	$(MAKE) sndr-standin-identity
+
+sndr-standin-identity: all $(LIMITED_OSDI)
+	$(PYTHON) -m meshsizer.standin.identity_runs grid $(STANDIN_CASES) --jobs $(STANDIN_JOBS)
+	$(PYTHON) -m meshsizer.standin.identity_runs record $(STANDIN_CASES)
+	$(PYTHON) -m meshsizer.standin.identity_runs replay $(STANDIN_CASES) --jobs $(STANDIN_JOBS)
+	$(PYTHON) -m meshsizer.standin.identity $(STANDIN_CASES) $(STANDIN)/identity $(STANDIN)/identity.json
 
 signoff: all
 	signoff run signoff/dsm2.toml

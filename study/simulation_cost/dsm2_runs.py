@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import re
 import shutil
 import subprocess
 import sys
@@ -12,13 +11,14 @@ from pathlib import Path
 
 from meshsizer import kit
 from meshsizer.netlist import render
+# the log's figures and the kit's model sections, as the stand-in analysis reads and writes them
+from meshsizer.standin.cost import STOP, figures  # noqa: F401 (STOP is read by the study scripts)
+from meshsizer.standin.runs import model_lines
 
 ROOT = Path(__file__).resolve().parents[2]
 SIZING = ROOT / "build/sizing/dsm2.json"
 CELLS = ("ota", "int1", "int2", "comp", "clkgen", "dacsel", "dsm2")
-PASSIVES = {"tt": "typ", "ss": "bcs", "ff": "wcs", "sf": "typ", "fs": "typ"}
 OUTPUT = ROOT / "build/study/simulation_cost/dsm2"
-STOP = re.compile(r"Timestep too small; time = ([0-9.e+-]+).*?trouble with node \"([^\"]+)\"", re.S)
 
 # name: corner, temperature, supply, clocks after the warm-up, and the bench settings changed
 CASES = {
@@ -56,43 +56,6 @@ CASES = {
     "pwl_sample_2": ("tt", 27, 3.3, 4096, {"sample": 2}),
     "pwl_sample_3": ("tt", 27, 3.3, 4096, {"sample": 3}),
 }
-
-
-def figures(log, period, clocks_run):
-    """Cost per clock over the clocks that ran, and the reason the run stopped, if it did."""
-    def value(name):
-        match = re.search(rf"{name}(?: \(seconds\))?\s*=\s*([0-9.e+-]+)", log)
-        return float(match.group(1)) if match else None
-
-    stop = STOP.search(log.replace("\r", "\n"))
-    reached = float(stop.group(1)) / period if stop else clocks_run
-    # ngspice counts an aborted transient twice in its transient totals, so the run totals are used
-    seconds = value("Total analysis time")
-    found = {
-        "clocks_reached": reached,
-        "stopped_at_node": stop.group(2) if stop else None,
-        "operating_point_gmin_stepping": "gmin stepping" in log,
-        "operating_point_source_stepping": "source stepping" in log.lower(),
-    }
-    if seconds and reached > 0:
-        found.update({
-            "seconds_per_clock": seconds / reached,
-            "iterations_per_clock": value("Total iterations") / reached,
-            "points_per_clock": value("Accepted timepoints") / reached,
-            "rejected_per_clock": value("Rejected timepoints") / reached,
-            "ms_per_iteration": 1e3 * seconds / value("Total iterations"),
-        })
-    return found
-
-
-def model_lines(corner, sample=None):
-    """The kit's model sections at a corner, or at its mismatch sample as signoff draws it."""
-    passive = PASSIVES[corner]
-    models = "\n".join([kit.mos_lib(corner)] + kit.passive_libs(passive, passive))
-    if sample is not None:
-        # signoff's mismatch samples: the kit's mismatch sections and one seed per sample
-        models = "\n".join(line + "_mismatch" for line in models.splitlines()) + f"\n.option seed={sample}"
-    return models
 
 
 def run_case(name, netlists, tag=""):

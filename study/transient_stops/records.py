@@ -6,26 +6,13 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 sys.path.insert(0, str(ROOT / "study" / "simulation_cost"))
 
 import dsm2_runs  # noqa: E402
-from meshsizer.dsm import fft, model, sndr_post  # noqa: E402
-
-
-def ideal(bench, warmup, clocks):
-    """The model's bits for the bench's input, sampled where the deck samples it, after the warm-up."""
-    period = bench["period_s"]
-    times = (np.arange(warmup + clocks) + 1) * period - bench["sample_before_s"]
-    frequency = bench["signal_bin"] / (bench["clocks"] * period)
-    u = 2 * bench["amplitude_v"] * np.sin(2 * np.pi * frequency * times)
-    c = bench["coefficients"]
-    loop = model.Loop(a1=c["a1"], b1=1.0, a2=c["a2"], b2=c["b2"], reference=bench["reference_span_v"])
-    return model.second_order(u, loop)[warmup:]
+from meshsizer.standin.figures import record as record_figures  # noqa: E402
 
 
 def figures(folder, bench):
@@ -36,12 +23,7 @@ def figures(folder, bench):
     found = {"run": folder.name, **dsm2_runs.figures(log, bench["period_s"], bench["warmup_clocks"] + bench["clocks"] + 0.5)}
     if found["stopped_at_node"]:
         return found
-    bits = sndr_post.read_samples(folder / "sndr_samples.txt", bench["clocks"], bench["clock_hz"])
-    circuit = fft.sndr(bits, bench["signal_bin"], bench["band_hz"], bench["clock_hz"], clocks=bench["clocks"])
-    reference = fft.sndr(ideal(bench, bench["warmup_clocks"], bench["clocks"]), bench["signal_bin"],
-                         bench["band_hz"], bench["clock_hz"], clocks=bench["clocks"])
-    found.update({"sndr_db": circuit["sndr_db"], "sfdr_db": circuit["sfdr_db"], "bits": circuit["bits"],
-                  "ideal_sndr_db": reference["sndr_db"], "ones_fraction": float(np.mean(bits > 0))})
+    found.update(record_figures(folder / "sndr_samples.txt", bench))
     return found
 
 

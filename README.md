@@ -45,8 +45,8 @@ today are listed in `tests/misses.md`.
 
 ## Set-up
 
-The project needs the machine's EDA tools on PATH: ngspice 45, Magic, Netgen, KLayout and the
-`signoff` command, with the IHP SG13G2 kit under `$PDK_ROOT`. The first `make` installs the
+The project needs the machine's EDA tools on PATH: ngspice 45, Magic, Netgen, KLayout, OpenVAF
+(for `make sndr-standin` only) and the `signoff` command, with the IHP SG13G2 kit under `$PDK_ROOT`. The first `make` installs the
 Python packages with `pip install -e ".[test]"`, and `make install` does it again after a change
 of `pyproject.toml`.
 
@@ -57,6 +57,13 @@ make test   # the tests (pytest), the comparator's symmetry check and the short 
 
 `make crosssim` holds the sizing's predictions against ngspice on the schematics, and
 `make crossings` runs each built cell's shortest testbench at the crossings, outside CI.
+
+`make sndr-standin` is the project's SNDR analysis of dsm2, outside CI: the sndr testbench on
+the same netlists under a copy of PSP103 with Newton limiting, which make compiles with OpenVAF
+from the kit's Verilog-A source and the committed patch `meshsizer/standin/psp103_limit.patch`.
+It runs for hours on every core, and its figures count for no row of the specification
+(`doc/sndr_standin.md`). `make sndr-standin-identity` holds the copy's device currents against
+the kit's binary.
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
@@ -70,11 +77,13 @@ variable and this machine's environment names another kit.
 | path | contents |
 |---|---|
 | `design/dsm2.toml` | design targets and sizing choices |
+| `design/sndr_standin.toml` | points, step settings, seeds and the identity grid of the SNDR analysis under the limited copy |
 | `meshsizer/gmid/` | ngspice DC sweeps into `build/gmid/DEVICE.npz` and their lookup |
 | `meshsizer/dsm/` | behavioural model, ideal SNR, SNDR of a bitstream, coefficient scaling |
 | `meshsizer/size/` | sizing of the OTA, the noise budget, the capacitors and switches, the comparator, the clock generator and the DAC select, written to `build/sizing/` |
 | `meshsizer/netlist/` | jinja2 templates of the cells and testbenches |
 | `meshsizer/layout/` | unit devices, tiler, routes and one floorplan per cell |
+| `meshsizer/standin/` | the SNDR analysis under the limited copy of PSP103: its patch, runs, identity check, run comparison and report (`make sndr-standin`) |
 | `meshsizer/check/` | the project's own checks: the cross-simulation (`make crosssim`), the comparator layout's symmetry (`make symmetry`) and the per-clock residuals of two modulator runs (`residuals.py`) |
 | `signoff/` | the locked specification, the sign-off configurations (`sndr.toml` holds the SNDR bench and its fault, for the full form), and the pending list |
 | `tests/` | pytest tests, `cases/` for inputs the project writes and `faults/` for planted bugs |
