@@ -79,7 +79,10 @@ def build(cases, sizing, out, kit_runs, netlists="build/netlist", faults="build/
         if not folder.is_dir():
             settings.append({"settings_name": name, "settings": values, "error": f"{folder}: not run"})
             continue
-        entry = {"settings_name": name, "settings": values, **run_figures(folder, bench, screen["clocks"])}
+        # a screen setting may be read from a longer run of the same deck, whose figures name its clocks
+        written = folder / "figures.json"
+        clocks = json.loads(written.read_text())["clocks_asked"] if written.is_file() else screen["clocks"]
+        entry = {"settings_name": name, "settings": values, **run_figures(folder, bench, clocks)}
         if name != screen["reference"]:
             entry["agreement"] = compared(folder, reference_folder, residual_bench)
         settings.append(entry)
