@@ -22,6 +22,7 @@ import numpy as np
 from meshsizer import kit
 from meshsizer.netlist import render
 from meshsizer.standin import hierarchy, runs
+from meshsizer.standin import identity as identity_check
 
 TEMPLATES = Path(__file__).parent / "templates"
 DEVICE = re.compile(r"^XM\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_hv_[np]mos)\s+(.*)$", re.I)
@@ -131,25 +132,11 @@ def record(plan, sizing, netlists, out, osdi):
     return folder
 
 
-def read_table(path):
-    lines = Path(path).read_text().splitlines()
-    if not lines:
-        raise IdentityRunError(f"{path}: empty")
-    names = lines[0].split()
-    try:
-        table = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise IdentityRunError(f"{path}: a row that is not numbers") from None
-    if table.ndim != 2 or table.shape[1] != len(names):
-        raise IdentityRunError(f"{path}: rows do not match the header's {len(names)} columns")
-    return names, table
-
-
 def replay_jobs(plan, out, osdi):
     identity = plan["identity"]
     point = plan["points"][identity["record_point"]]
     folder = Path(out) / "record"
-    names, table = read_table(folder / "record.txt")
+    names, table = identity_check.read_table(folder / "record.txt")
     columns = {name.lower(): table[:, index] for index, name in enumerate(names)}
     time = columns["time"]
     # wrdata can repeat a time at a breakpoint; a PWL source needs rising times
@@ -205,7 +192,8 @@ def main(argv=None):
         with ThreadPoolExecutor(args.jobs) as pool:
             for folder in pool.map(lambda job: run_deck(*job), jobs):
                 print(folder, flush=True)
-    except (IdentityRunError, hierarchy.HierarchyError, runs.StandinError, OSError, KeyError) as error:
+    except (IdentityRunError, identity_check.IdentityError, hierarchy.HierarchyError, runs.StandinError, OSError,
+            KeyError) as error:
         print(f"identity_runs: error: {error}", file=sys.stderr)
         return 2
     return 0

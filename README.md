@@ -31,7 +31,10 @@ With it, the first 4096-clock runs of the schematic modulator with the kit's mod
 ss and for two of three mismatch samples, while the tt, ff and third-sample runs still stop at a
 Newton runaway that starts in the comparator as phase 1 begins (`doc/simulation_cost.md`). One
 run costs about 1.5 s per clock, twelve times the budget, so the `sndr` bench runs in the full
-sign-off only. Every row and part
+sign-off only. Under an iteration-limited copy of PSP103 every stopped run completes, and the
+project's own analysis of the schematic without noise sources gives 79.0 to 88.6 dB at tt, ss, ff
+and three mismatch samples (`make sndr-standin` of 2026-12-24, `doc/sndr_standin.md`); it counts
+for no row. Every row and part
 that is not met or not built yet is listed in `signoff/pending`, and the test cases that fail
 today are listed in `tests/misses.md`.
 

@@ -427,6 +427,35 @@ The dac_swap copy (int1's references swapped, `dsm2_runs.py pwl_tt` on a patched
 at clock 440.5 with the PWL clock, against 500.5 with PULSE, so the fault still gets no SNDR
 figure from the kit's models.
 
+### Step settings under the limited copy
+
+Under the iteration-limited copy of PSP103 no run stops, so the step settings can be screened
+against the converged reference that the kit's binary could not run (reltol 1e-5, every such
+run stopped within 7.5 clocks). Each setting ran the sndr bench at tt over 1100 clocks after
+the warm-up with the PWL clock, and its per-clock residuals were held against the reference's
+by the residual method over the 1100 clocks (`make sndr-standin`, `meshsizer.standin.report`,
+2026-12-24; the row at tmax 20 ns with reltol 3e-4 is the first 1100 clocks of the analysis's
+whole tt run of the same deck). Up to sixteen runs shared the eight cores, so the seconds are
+high and only comparable within the table.
+
+| setting | s per clock | Newton iterations per clock | points per clock | residual difference to reltol 1e-5 (V²) | holds (limit 1.26e-9 V²) |
+|---|---|---|---|---|---|
+| reltol 1e-5, tmax 5 ns (reference) | 3.43 | 3026 | 702 | | |
+| reltol 1e-4, tmax 5 ns (the bench) | 2.04 | 1561 | 407 | -9.2e-11 | yes |
+| reltol 1e-4, tmax 20 ns | 1.67 | 1302 | 275 | -2.05e-10 | yes |
+| reltol 3e-4, tmax 20 ns | 1.07 | 995 | 198 | +3.69e-10 | yes |
+| reltol 3e-4, tmax 50 ns | 1.18 | 943 | 175 | +3.14e-10 | yes |
+| reltol 1e-3, tmax 20 ns | 0.88 | 732 | 137 | +6.25e-5 | no, by four and a half decades |
+| reltol 1e-3, tmax 50 ns | 0.74 | 670 | 113 | | no: an undecided bit at clock 361 |
+
+The cheapest setting that holds is reltol 3e-4 with tmax 50 ns in iterations (943 per clock) and
+reltol 3e-4 with tmax 20 ns in the seconds measured; the two differ by 5 % in iterations, and the
+analysis runs at tmax 20 ns, which was chosen before the screen ended from the issue's probe and
+holds at 29 % of the limit. Both are about 0.6 of the bench's iterations, so step settings buy
+less than a factor of two of the tenfold that the budget asks for. With the kit's binary, the
+cheap setting stopped every run within 40 clocks (`doc/sndr_standin.md`), so sign-off keeps the
+bench's settings.
+
 ### Residuals
 
 `meshsizer/check/residuals.py` takes each run's own samples, forms the per-clock residuals
