@@ -75,10 +75,7 @@ def run_deck(folder, text, model, osdi):
     """Write the deck and the start-up file of the binary named, and run ngspice in the folder."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    startup = kit.spiceinit().read_text()
-    if model == "limited":
-        startup = runs.spiceinit(startup, osdi)
-    (folder / ".spiceinit").write_text(startup)
+    (folder / ".spiceinit").write_text(runs.startup(model, osdi))
     with open(folder / "deck.log", "w") as out:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(), stdout=out,
                                 stderr=subprocess.STDOUT)

@@ -131,6 +131,12 @@ def kind_of_stop_run(cases, name, model):
     return "stops"
 
 
+def startup(model, osdi):
+    """The run folder's start-up file: the kit's, with the copy's psp103 line for the limited model."""
+    text = kit.spiceinit().read_text()
+    return spiceinit(text, osdi) if model == "limited" else text
+
+
 def folder_of(out, model, point, settings, kind="analysis"):
     """The run's folder; the screen's shorter runs and the stops' runs have folders of their own."""
     if kind not in ("analysis", "screen", "stops"):
@@ -184,10 +190,7 @@ def run(job):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     netlists = render_deck(job, folder / "deck.sp")
-    startup = kit.spiceinit().read_text()
-    if model == "limited":
-        startup = spiceinit(startup, job["osdi"])
-    (folder / ".spiceinit").write_text(startup)
+    (folder / ".spiceinit").write_text(startup(model, job["osdi"]))
     start = time.time()
     with open(folder / "deck.log", "w") as out:
         subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(), stdout=out,
@@ -267,7 +270,7 @@ def main(argv=None):
     todo.sort(key=lambda job: -job["clocks"])
     failed = 0
     with ThreadPoolExecutor(args.jobs) as pool:
-        for found in pool.map(lambda job: _safe(job), todo):
+        for found in pool.map(_safe, todo):
             print(json.dumps(found), flush=True)
             failed += "error" in found
     return 1 if failed else 0
