@@ -10,6 +10,7 @@ SIZING := $(BUILD)/sizing/ota.json
 SWITCH_SWEEP := $(BUILD)/sizing/switch_sweep.json
 OTA_NOISE := $(BUILD)/sizing/ota_noise.json
 NOISE_BUDGET := $(BUILD)/sizing/noise_budget.json
+NOISE_SOURCES := $(BUILD)/sizing/noise_sources.json
 CAPACITORS := $(BUILD)/sizing/capacitors.json
 LOGIC_SWEEP := $(BUILD)/sizing/logic_sweep.json
 COMP := $(BUILD)/sizing/comp.json
@@ -22,9 +23,9 @@ ROWS := signoff/cells.toml
 CELLS := ota comp clkgen dacsel
 SCHEMATICS := int1 int2 dsm2
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
-MODULATOR_BENCHES := sndr settle power
+MODULATOR_BENCHES := settle power
 BENCHES := $(BUILD)/benches/ota_ac.sp $(BUILD)/benches/comp_tran.sp $(BUILD)/benches/clkgen_tran.sp \
-  $(MODULATOR_BENCHES:%=$(BUILD)/benches/%.sp)
+  $(MODULATOR_BENCHES:%=$(BUILD)/benches/%.sp) $(BUILD)/benches/sndr.sp
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 
 # The Python packages are installed once, so that a fresh machine needs only 'make'. The stamp
@@ -32,7 +33,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 # point the installed package at that copy; 'make install' installs again.
 INSTALLED := $(BUILD)/installed.stamp
 
-.PHONY: sndr-standin sndr-standin-identity symmetry crossings all install crosssim-ota crosssim-switches crosssim-comp crosssim-clkgen tables slice pygmid charts model model-plot size netlist gds crosssim signoff signoff-full test clean
+.PHONY: noise-static sndr-standin sndr-standin-identity symmetry crossings all install crosssim-ota crosssim-switches crosssim-comp crosssim-clkgen tables slice pygmid charts model model-plot size netlist gds crosssim signoff signoff-full test clean
 
 all: model size gds netlist
 
@@ -44,7 +45,7 @@ $(INSTALLED):
 	$(MAKE) install
 
 tables: $(TABLES)
-size: $(SIZING) $(CAPACITORS) $(COMP) $(DACSEL) $(CLKGEN) $(INTEGRATORS) $(MODULATOR)
+size: $(SIZING) $(CAPACITORS) $(COMP) $(DACSEL) $(CLKGEN) $(INTEGRATORS) $(MODULATOR) $(NOISE_SOURCES)
 netlist: $(NETLISTS) $(BENCHES)
 gds: $(GDS)
 
@@ -88,6 +89,11 @@ $(CAPACITORS): $(DESIGN) $(MODEL) $(OTA_NOISE) $(NOISE_BUDGET) $(SWITCH_SWEEP) m
   meshsizer/size/noise_budget.py meshsizer/size/ratios.py meshsizer/kit.py | $(INSTALLED)
 	$(PYTHON) -m meshsizer.size.capacitors $(DESIGN) $(MODEL) $(OTA_NOISE) $(NOISE_BUDGET) $(SWITCH_SWEEP) $@
 
+$(NOISE_SOURCES): $(DESIGN) $(CAPACITORS) $(MODULATOR) $(SIZING) $(BUILD)/netlist/ota.spice meshsizer/size/noise_sources.py \
+  meshsizer/size/ota_noise.py meshsizer/dsm/noise_sequence.py meshsizer/netlist/templates/ota_noise.sp.j2 | $(INSTALLED)
+	$(PYTHON) -m meshsizer.size.noise_sources $(DESIGN) $(CAPACITORS) $(MODULATOR) $(SIZING) $(BUILD)/netlist/ota.spice $@ \
+	  --runs $(BUILD)/runs/noise_sources
+
 $(LOGIC_SWEEP): $(DESIGN) meshsizer/size/logic_sweep.py meshsizer/size/templates/logic_sweep.sp.j2 | $(INSTALLED)
 	$(PYTHON) -m meshsizer.size.logic_sweep $(DESIGN) $@ --runs $(BUILD)/runs/logic
 
@@ -124,8 +130,17 @@ $(MODULATOR_BENCHES:%=$(BUILD)/benches/%.sp): $(BUILD)/benches/%.sp: $(MODULATOR
   meshsizer/netlist/templates/dsm2_sources.sp.j2 meshsizer/netlist/templates/supplies.sp.j2 | $(INSTALLED)
 	$(PYTHON) -m meshsizer.netlist.render $< $@ --bench $*
 
+$(BUILD)/benches/sndr.sp: $(MODULATOR) $(NOISE_SOURCES) meshsizer/netlist/templates/sndr.sp.j2 meshsizer/netlist/templates/dsm2_sources.sp.j2 \
+  meshsizer/netlist/templates/supplies.sp.j2 meshsizer/netlist/templates/noise_sources.sp.j2 meshsizer/netlist/templates/noise.sp.j2 | $(INSTALLED)
+	$(PYTHON) -m meshsizer.netlist.render $< $@ --bench sndr --noise $(NOISE_SOURCES)
+
 $(BUILD)/gds/%.gds: $(BUILD)/sizing/%.json $(wildcard meshsizer/layout/*.py) | $(INSTALLED)
 	$(PYTHON) -m meshsizer.layout.$* $< $@
+
+# the sndr testbench's OTA sources played into the OTA in unity feedback, against .noise
+noise-static: $(NOISE_SOURCES) $(SIZING) $(BUILD)/netlist/ota.spice | $(INSTALLED)
+	$(PYTHON) -m meshsizer.check.noise_static $(NOISE_SOURCES) $(SIZING) $(BUILD)/netlist/ota.spice \
+	  $(BUILD)/reports/noise_static.json --runs $(BUILD)/runs/noise_static
 
 crosssim: crosssim-ota crosssim-switches crosssim-comp crosssim-clkgen
 
@@ -173,8 +188,8 @@ $(LIMITED_OSDI): meshsizer/standin/psp103_limit.patch
 
 # Hours of ngspice on every core: the step screen, the points under the copy and the kit's runs
 # beside them, the stops of the modulator-transient issue run whole under the copy, then the
-# report (doc/sndr_standin_figures.md) and last the identity of the two binaries, which fails the
-# target where they differ. STANDIN_JOBS sets the runs side by side.
+# reports (doc/sndr_standin_figures.md, doc/sndr_noise_figures.md) and last the identity of the
+# two binaries, which fails the target where they differ. STANDIN_JOBS sets the runs side by side.
 STANDIN_JOBS ?= 8
 sndr-standin: all $(LIMITED_OSDI)
 	$(PYTHON) -m meshsizer.standin.fault_copy tests/faults/dac_swap.patch --out $(STANDIN)/faults
@@ -182,6 +197,8 @@ sndr-standin: all $(LIMITED_OSDI)
 	$(PYTHON) -m meshsizer.standin.runs $(STANDIN_CASES) --model limited kit --jobs $(STANDIN_JOBS)
 	$(PYTHON) -m meshsizer.standin.runs $(STANDIN_CASES) --stops --model limited kit --jobs $(STANDIN_JOBS)
 	$(PYTHON) -m meshsizer.standin.report $(STANDIN_CASES) $(STANDIN)/report.json doc/sndr_standin_figures.md
+	$(PYTHON) -m meshsizer.standin.noise_report $(STANDIN_CASES) $(STANDIN)/report.json $(STANDIN)/noise_report.json \
+	  doc/sndr_noise_figures.md
 	$(MAKE) sndr-standin-identity
 
 sndr-standin-identity: all $(LIMITED_OSDI)

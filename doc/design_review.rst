@@ -101,7 +101,12 @@ First review
        fixed-seed noise shaped to the ``.noise`` spectrum.
      - ``tests/test_size_ota.py`` (gate area of the pair); the flicker term of the noise budget
        from the OTA's ``.noise`` (``doc/sizing.md``, ``tests/test_size_noise_budget.py``), which
-       chose the gate area over CDS or chopping; the noise sources are not built yet
+       chose the gate area over CDS or chopping; the sndr testbench's fixed-seed sources shaped
+       to ``.noise`` and scaled with temperature and the MIM corner (``doc/noise_sources.md``,
+       ``tests/test_noise_sequence.py``, ``tests/test_noise_sources.py``); the static case against
+       ``.noise`` (``make noise-static`` of 2026-12-24, within 2.4 % at three temperatures,
+       ``tests/test_noise_static.py``); the cross-simulation's noise rows at 1 kHz and 1 MHz
+       (``make crosssim-ota``, ``tests/test_crosssim.py``)
    * - R10
      - The slides' ideal SNR values use two bit conventions, so no single conversion passes both.
      - low

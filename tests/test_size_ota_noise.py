@@ -46,3 +46,16 @@ def test_built_spectra_are_balanced_and_finite():
         assert all(math.isfinite(value) and value > 0 for value in point["density_v2_hz"])
         # flicker falls with frequency up to the white floor
         assert point["density_v2_hz"][0] > 10 * point["density_v2_hz"][-40]
+
+
+def test_flicker_shares_are_of_power():
+    # the summary prints rms volts: 3 and 4 share 9 and 16 of 25
+    text = ("onoise_total_n.xdut.xm1.nsg13_hv_pmos_flicker = 3.0\n"
+            "onoise_total_n.xdut.xm3.nsg13_hv_nmos_flicker = 4.0\n"
+            "onoise_total_n.xdut.xm3.nsg13_hv_nmos = 4.1\n")
+    assert ota_noise.flicker_shares(text) == {"xm1": pytest.approx(0.36), "xm3": pytest.approx(0.64)}
+
+
+def test_summary_without_flicker_fails():
+    with pytest.raises(ota_noise.OtaNoiseError, match="no in-band flicker"):
+        ota_noise.flicker_shares("onoise_total = 0.19\n")

@@ -28,6 +28,20 @@ def test_the_project_case_file_reads():
     assert cases["analysis"]["settings"] in cases["settings"]
     assert {"tt", "ss", "ff", "sample_1", "sample_2", "sample_3", "dac_swap"} <= set(cases["points"])
     assert [cases["points"][name]["seed"] for name in ("sample_1", "sample_2", "sample_3")] == [1, 2, 3]
+    assert [name for name, point in cases["points"].items() if point.get("noise")] == ["tt_noise", "ss_noise", "ff_noise"]
+
+
+def test_a_point_with_noise_gets_the_sources_in_its_deck(tmp_path, build_file):
+    cases = runs.read_cases(CASES)
+    job = {"name": "tt_noise", "point": cases["points"]["tt_noise"], "settings": {}, "clocks": 4,
+           "sizing": build_file("sizing/dsm2.json"), "netlists": build_file("netlist"), "faults": tmp_path,
+           "noise": build_file("sizing/noise_sources.json")}
+    runs.render_deck(job, tmp_path / "noisy.sp")
+    assert "Bnoisep inp inp_signal" in (tmp_path / "noisy.sp").read_text()
+    runs.render_deck({**job, "name": "tt", "point": cases["points"]["tt"]}, tmp_path / "quiet.sp")
+    assert "noise" not in (tmp_path / "quiet.sp").read_text()
+    with pytest.raises(StandinError, match="tt_noise"):
+        runs.render_deck({**job, "noise": tmp_path / "none.json"}, tmp_path / "none.sp")
 
 
 def broken(tmp_path, old, new):
@@ -50,6 +64,7 @@ def broken(tmp_path, old, new):
     ('fault = "tests/faults/dac_swap.patch"', 'bench = "noise"', "unknown keys"),
     ("clocks = 4096", "clocks = 0", "clocks"),
     ("[screen]", "[nothing]", r"\[screen\]"),
+    ("noise = true", 'noise = "yes"', "not true or false"),
 ])
 def test_a_garbled_case_file_fails(tmp_path, old, new, reason):
     with pytest.raises(StandinError, match=reason):

@@ -6,8 +6,11 @@ import math
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from meshsizer import kit, ngspice, sizing_file, spec
 from meshsizer.netlist import render
+from meshsizer.size import ota_noise
 
 RATIO_LIMIT = 0.3
 GAIN_LIMIT_DB = 3.0
@@ -32,20 +35,49 @@ def compare(name, predicted, simulated):
     return {"figure": name, "predicted": predicted, "simulated": simulated, "error": error, "pass": passed}
 
 
+def density_at(spectrum, frequency):
+    """The input noise density of a .noise spectrum, in its logarithm, at one frequency inside it."""
+    if spectrum is None:
+        return None
+    frequencies, densities = (np.asarray(column, dtype=float) for column in spectrum)
+    if (len(frequencies) < 2 or frequencies.shape != densities.shape or not np.all(densities > 0)
+            or not frequencies[0] <= frequency <= frequencies[-1]):
+        return None
+    return float(np.exp(np.interp(np.log(frequency), np.log(frequencies), np.log(densities))))
+
+
 def rows_for_ota(sizing, figures):
     predicted = sizing["predicted"]
-    return [
+    spectrum = figures.get("input_noise")
+    rows = [
         compare("gm_s", predicted["gm_s"], figures.get("gm_input")),
         compare("ugf_hz", predicted["ugf_hz"], figures.get("ugf_hz")),
         compare("gain_db", predicted["gain_db"], figures.get("gain_db")),
     ]
+    for band in ("low", "high"):
+        frequency = figure(predicted, f"input_noise_{band}_hz")
+        rows.append(compare(f"input_noise_{band}_v2_hz", figure(predicted, f"input_noise_{band}_v2_hz"),
+                            density_at(spectrum, frequency)))
+    return rows
 
 
-def check_ota(sizing_path, netlist_path, run_folder):
+def simulate_noise(sizing_path, netlist_path, design_path, run_folder):
+    """The OTA's input-referred noise spectrum from its .noise bench at tt, 27 C, 3.3 V."""
+    try:
+        plan = ota_noise.read_plan(design_path)
+    except ota_noise.OtaNoiseError as error:
+        raise CrossSimError(str(error)) from None
+    point = {"name": "tt", "corner": "tt", "process": "tt", "vdd": 3.3, "temp_c": 27, "cap": "typ", "rows": {}}
+    result = ota_noise.simulate((plan, point, sizing_path, netlist_path, Path(run_folder) / "noise"))
+    return result["frequency_hz"], result["density_v2_hz"]
+
+
+def check_ota(sizing_path, netlist_path, run_folder, design_path="design/dsm2.toml"):
     sizing = render.read_sizing(sizing_path)
     if "predicted" not in sizing:
         raise CrossSimError(f"{sizing_path} holds no predicted figures")
     figures = simulate_cell("ota_ac", sizing_path, {"cell_netlist": netlist_path}, run_folder)
+    figures["input_noise"] = simulate_noise(sizing_path, netlist_path, design_path, run_folder)
     return rows_for_ota(sizing, figures)
 
 
@@ -165,10 +197,11 @@ def report(cell, rows, path):
 def main():
     parser = argparse.ArgumentParser(description="hold the sizing against ngspice")
     commands = parser.add_subparsers(dest="command", required=True)
-    ota = commands.add_parser("ota", help="gm, UGF and gain of the OTA")
+    ota = commands.add_parser("ota", help="gm, UGF, gain and input noise of the OTA")
     ota.add_argument("sizing")
     ota.add_argument("netlist")
     ota.add_argument("report")
+    ota.add_argument("--design", default="design/dsm2.toml", help="the .noise bench's frequencies")
     ota.add_argument("--runs", default="build/runs/crosssim/ota")
     switches = commands.add_parser("switches", help="charge pedestal and kT/C of the sized switches")
     switches.add_argument("capacitors")
@@ -189,14 +222,14 @@ def main():
     args = parser.parse_args()
     try:
         if args.command == "ota":
-            passed = report("ota", check_ota(args.sizing, args.netlist, args.runs), args.report)
+            passed = report("ota", check_ota(args.sizing, args.netlist, args.runs, args.design), args.report)
         elif args.command == "switches":
             passed = report("switches", check_switches(args.capacitors, args.design, args.runs), args.report)
         elif args.command == "comp":
             passed = report("comp", check_comp(args.sizing, args.netlist, args.runs), args.report)
         else:
             passed = report("clkgen", check_clkgen(args.sizing, args.netlist, args.select, args.runs), args.report)
-    except (CrossSimError, ngspice.SimulationError, render.NetlistError, kit.KitError) as error:
+    except (CrossSimError, ngspice.SimulationError, render.NetlistError, kit.KitError, ota_noise.OtaNoiseError) as error:
         print(f"crosssim: {error}")
         raise SystemExit("crosssim: FAIL")
     if not passed:

@@ -32,6 +32,10 @@ def read_sizing(path):
     return sizing_file.read(path, NetlistError)
 
 
+def read_noise(path):
+    return sizing_file.read_json(path, ("sequences", "envelope", "ktc", "mim_density_typ", "cs1_typ_f"), NetlistError)
+
+
 def fill(template, source, **values):
     try:
         return environment().get_template(template).render(source=str(source), **values)
@@ -69,9 +73,13 @@ def main():
     parser.add_argument("sizing")
     parser.add_argument("output")
     parser.add_argument("--bench")
+    parser.add_argument("--noise", help="the input-referred noise sources that the bench carries")
     args = parser.parse_args()
+    if args.noise and not args.bench:
+        parser.error("--noise needs --bench")
     if args.bench:
-        bench(args.bench, args.sizing, args.output)
+        values = {"noise": read_noise(args.noise)} if args.noise else {}
+        bench(args.bench, args.sizing, args.output, **values)
     else:
         cell(args.sizing, args.output)
 

@@ -14,7 +14,7 @@ from meshsizer.netlist import render
 NOISE_KEYS = ("limits", "points", "low_hz", "high_hz", "points_per_decade", "flicker_low_hz")
 POINT_KEYS = ("name", "corner", "rows")
 
-# in-band output noise of each device's flicker source, as the noise summary prints it
+# in-band output noise of each device's flicker source, in rms volts, as the noise summary prints it
 FLICKER = re.compile(r"^onoise_total_n\.xdut\.(\w+)\.n\w+_flicker\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
@@ -58,6 +58,16 @@ def resolve(point, specification, path):
     }
 
 
+def flicker_shares(text):
+    """Each device's share of the in-band flicker power. The summary prints rms volts, so the shares are
+    of their squares."""
+    flicker = {match.group(1): float(match.group(2)) ** 2 for match in FLICKER.finditer(text)}
+    total = sum(flicker.values())
+    if not flicker or total <= 0:
+        raise OtaNoiseError("no in-band flicker noise of its devices was printed")
+    return {device: value / total for device, value in sorted(flicker.items())}
+
+
 def simulate(job):
     plan, point, sizing_path, netlist_path, folder = job
     folder = Path(folder)
@@ -81,13 +91,13 @@ def simulate(job):
     data = np.loadtxt(spectrum_path, ndmin=2)
     if data.shape[1] != 2 or len(data) < 2 or not np.all(np.isfinite(data)):
         raise OtaNoiseError(f"{spectrum_path} does not hold a noise spectrum")
-    flicker = {match.group(1): float(match.group(2)) for match in FLICKER.finditer(text)}
-    total = sum(flicker.values())
-    if not flicker or total <= 0:
-        raise OtaNoiseError(f"{deck} printed no in-band flicker noise of its devices")
+    try:
+        shares = flicker_shares(text)
+    except OtaNoiseError as error:
+        raise OtaNoiseError(f"{deck}: {error}") from None
     return {
         **point,
-        "flicker_share": {device: value / total for device, value in sorted(flicker.items())},
+        "flicker_share": shares,
         "gm_input_s": figures["gm_input"],
         "cin_input_f": figures["cin_input"],
         "vout_diff_v": figures["vout_diff"],

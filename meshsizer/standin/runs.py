@@ -65,7 +65,9 @@ def read_cases(path):
         if "seed" in point and (isinstance(point["seed"], bool) or not isinstance(point["seed"], int)
                                 or point["seed"] < 1):
             raise StandinError(f"{where}: seed = {point['seed']!r} is not a positive whole number")
-        unknown = set(point) - set(POINT_KEYS) - {"seed", "fault"}
+        if "noise" in point and not isinstance(point["noise"], bool):
+            raise StandinError(f"{where}: noise = {point['noise']!r} is not true or false")
+        unknown = set(point) - set(POINT_KEYS) - {"seed", "fault", "noise"}
         if unknown:
             raise StandinError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
 
@@ -165,6 +167,11 @@ def render_deck(job, output):
     if missing:
         raise StandinError(f"point {job['name']}: missing netlists {', '.join(missing)}")
     values = {key: settings[key] for key in SETTING_KEYS if key in settings}
+    if point.get("noise"):
+        try:
+            values["noise"] = render.read_noise(job["noise"])
+        except render.NetlistError as error:
+            raise StandinError(f"point {job['name']}: {error}") from None
     render.bench("sndr", job["sizing"], output, standalone=True,
                  models=model_lines(point["corner"], point.get("seed")),
                  cell_netlists=[str(path.resolve()) for path in cells],
@@ -207,7 +214,7 @@ def run(job):
 def jobs(cases, args):
     """The cases that the arguments name: the screen's settings at its point, or points at one setting."""
     common = {"sizing": args.sizing, "netlists": args.netlists, "faults": args.faults, "osdi": args.osdi,
-              "out": args.out}
+              "out": args.out, "noise": args.noise}
     if args.screen:
         screen = cases["screen"]
         names = args.settings or list(cases["settings"])
@@ -255,6 +262,7 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/netlist")
     parser.add_argument("--faults", default="build/standin/faults")
     parser.add_argument("--osdi", default="build/standin/psp103_limited.osdi")
+    parser.add_argument("--noise", default="build/sizing/noise_sources.json", help="the sources of the points with noise")
     parser.add_argument("--out", default="build/standin/runs")
     parser.add_argument("--jobs", type=int, default=8)
     args = parser.parse_args(argv)

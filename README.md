@@ -58,8 +58,9 @@ make        # the main job: gm/ID tables, model, sizing, netlists, testbenches a
 make test   # the tests (pytest), the comparator's symmetry check and the short sign-off, signoff run signoff/dsm2.toml
 ```
 
-`make crosssim` holds the sizing's predictions against ngspice on the schematics, and
-`make crossings` runs each built cell's shortest testbench at the crossings, outside CI.
+`make crosssim` holds the sizing's predictions against ngspice on the schematics,
+`make noise-static` holds the sndr testbench's noise sources against `.noise` (`doc/noise_sources.md`),
+and `make crossings` runs each built cell's shortest testbench at the crossings, outside CI.
 
 `make sndr-standin` is the project's SNDR analysis of dsm2, outside CI: the sndr testbench on
 the same netlists under a copy of PSP103 with Newton limiting, which make compiles with OpenVAF
@@ -82,12 +83,12 @@ variable and this machine's environment names another kit.
 | `design/dsm2.toml` | design targets and sizing choices |
 | `design/sndr_standin.toml` | points, step settings, seeds and the identity grid of the SNDR analysis under the limited copy |
 | `meshsizer/gmid/` | ngspice DC sweeps into `build/gmid/DEVICE.npz` and their lookup |
-| `meshsizer/dsm/` | behavioural model, ideal SNR, SNDR of a bitstream, coefficient scaling |
-| `meshsizer/size/` | sizing of the OTA, the noise budget, the capacitors and switches, the comparator, the clock generator and the DAC select, written to `build/sizing/` |
+| `meshsizer/dsm/` | behavioural model, ideal SNR, SNDR of a bitstream, coefficient scaling, fixed-seed noise sequences |
+| `meshsizer/size/` | sizing of the OTA, the noise budget, the capacitors and switches, the comparator, the clock generator, the DAC select and the sndr testbench's noise sources, written to `build/sizing/` |
 | `meshsizer/netlist/` | jinja2 templates of the cells and testbenches |
 | `meshsizer/layout/` | unit devices, tiler, routes and one floorplan per cell |
 | `meshsizer/standin/` | the SNDR analysis under the limited copy of PSP103: its patch, runs, identity check, run comparison and report (`make sndr-standin`) |
-| `meshsizer/check/` | the project's own checks: the cross-simulation (`make crosssim`), the comparator layout's symmetry (`make symmetry`) and the per-clock residuals of two modulator runs (`residuals.py`) |
+| `meshsizer/check/` | the project's own checks: the cross-simulation (`make crosssim`), the noise sources against `.noise` (`make noise-static`), the comparator layout's symmetry (`make symmetry`) and the per-clock residuals of two modulator runs (`residuals.py`) |
 | `signoff/` | the locked specification, the sign-off configurations (`sndr.toml` holds the SNDR bench and its fault, for the full form), and the pending list |
 | `tests/` | pytest tests, `cases/` for inputs the project writes and `faults/` for planted bugs |
 | `study/` | one-off studies, such as the simulation-cost probe |

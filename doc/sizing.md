@@ -95,15 +95,16 @@ Correlated double sampling or chopping in int1 would remove at most that 11 %, w
 of SNR, for eight more switches in the loop, a chopping clock and the charge injection of its
 switches at the OTA's input. So we keep the large input gate area and no CDS or chopping.
 
-Note that the pair is only a third of the flicker noise. The in-band `.noise` summary of the
-same runs gives the shares below, and the OTA re-sizing can cut the rest with longer or lower
-gm/ID current sources.
+Note that the pair is under a third of the flicker noise. The in-band `.noise` summary of the
+same runs prints each device's share in rms volts, and the shares of their squares are below
+(`make size` of 2026-12-24; an earlier version of this table divided the rms values themselves).
+The OTA re-sizing can cut the rest with longer or lower gm/ID current sources.
 
 | devices | share at tt, 27 °C | share at ss, 125 °C |
 |---|---|---|
-| input pair (M1, M2) | 31 % | 30 % |
-| NMOS current sinks (M3, M4, L = 4 µm) | 38 % | 39 % |
-| PMOS current sources (M9, M10) | 30 % | 30 % |
+| input pair (M1, M2) | 30 % | 27 % |
+| NMOS current sinks (M3, M4, L = 4 µm) | 44 % | 45 % |
+| PMOS current sources (M9, M10) | 27 % | 28 % |
 
 ## Charge injection
 

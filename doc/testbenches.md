@@ -85,6 +85,12 @@ the bias cell takes its place. The input is a -6 dBFS sine (0.2506 V on each inp
 differential peak) at bin 3 of the 4096-clock record, 750 Hz, so harmonics 2 to 5 fall in the
 band. DOUT carries 50 fF.
 
+ngspice's transient carries no device noise, so the bench adds the modulator's noise at its input
+pins, referred to the input: kT/C of both integrators and OTA1's sampled thermal and flicker
+noise, each a fixed-seed sequence of one value a clock played by a PWL source. The sources follow
+the run's temperature and MIM corner inside the deck, so one deck serves every corner of the
+sign-off. `doc/noise_sources.md` describes them.
+
 CLK is low for the first half clock, so the operating point is taken in phase 2. The integrators'
 outputs and summing nodes and the CMFB's CMC node hold charges with no DC path, so the operating
 point starts them at VCM and at 0.85 V (`.ic` without `uic`). The set-reset latch is started with

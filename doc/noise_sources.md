@@ -1,0 +1,121 @@
+# Noise sources of the sndr testbench
+
+ngspice's transient carries no device noise, so without help the sndr testbench would measure
+quantization and circuit errors only. The bench therefore adds the modulator's own noise at its
+input pins, referred to the input, as the noise budget of `doc/sizing.md` books it. The sources
+live in the testbench and never in a cell.
+
+## The sources
+
+`meshsizer/size/noise_sources.py` writes `build/sizing/noise_sources.json`, and the bench template
+plays it (`meshsizer/netlist/templates/noise_sources.sp.j2`). There are four sources, each a unit
+sequence of one value a clock and a weight:
+
+| source | unit sequence | variance a clock at tt, 27 °C | in the band (bins 1 to 16) |
+|---|---|---|---|
+| kT/C of int1, both phases, both sides | white | 4kT/Cs1 = 2.96e-8 V² | 2.31e-10 V² |
+| kT/C of int2, referred through (1 - 1/z) / a1 | first difference of white | 3.79e-6 V² | 3.3e-12 V² |
+| OTA1 thermal noise, sampled at the end of phase 2 | white | S gm / (4 (Cs1 + Cin)) = 2.53e-8 V² | 1.98e-10 V² |
+| OTA1 flicker noise, the `.noise` density above its white floor | shaped to that density at tt, 27 °C | 2.14e-10 V² | 1.08e-10 V² |
+
+The in-band figures are those of the budget (2.31, 1.97 and 1.12e-10 V², `doc/sizing.md`) but for
+the flicker term, which the budget integrates from 125 Hz and the 4096-clock record holds from its
+first bin at 250 Hz. `tests/test_noise_sources.py` holds the terms against a hand calculation and
+against the budget's own figures.
+
+Each sequence is a random-phase multisine: every bin of its 4096-clock period carries exactly the
+target power, and only the phases come from the seed (1901 to 1904 in `design/dsm2.toml`). A
+Gaussian draw would scatter the power of the 16 in-band bins by about 25 %, which is more than
+the noise figure that we want to see. The samples of a multisine are still close to Gaussian,
+because each sums some 2000 bins. Since the sequence is periodic in the record, the record after
+the warm-up holds one whole period. `tests/test_noise_sequence.py` holds a white and a 1/f
+sequence to their targets bin by bin and fails both with the power off by a factor of 2 either
+way. The same seed gives the same sequence, so two runs of a deck see identical samples. ngspice's
+`trnoise` source is not used, because it does not repeat under a fixed seed.
+
+Sample k is held from the middle of clock k's phase 2 through its phase 1, when int1 samples it.
+The step to the next value is a ramp between two instants at which the CLK source already has
+breakpoints, its repeat point 244 ns after the falling edge and the start of its rising edge. So
+the sources add no breakpoint and no time step, and the input switches are open on the ramps. A
+4096-clock run costs 3 % more time with the sources than without them (30 clocks at tt, 0.93
+against 0.91 s per clock under the limited copy).
+
+### One deck for every corner
+
+signoff runs one deck at every corner of a row, so the weights are computed inside the deck. The
+kT/C weights follow the temperature (`temper`) and the MIM corner's area capacitance (the kit's
+`cap_carea` parameter), exactly. The OTA's terms come from `.noise` of the OTA at every corner,
+supply and temperature that an SNDR row is held at (21 points), and the deck takes them by
+temperature with `pwl(temper, ...)`. The deck cannot tell the process corner, so at each
+temperature it takes the largest over the corners and supplies. The thermal term is carried as
+S gm / 4 and divided by Cs1 + Cin inside the deck, so that it follows the MIM corner too.
+
+| temperature | OTA thermal term set by | OTA flicker term set by |
+|---|---|---|
+| -40 °C | fs, 3.0 V | ss, 3.6 V |
+| 27 °C | tt, 3.3 V | tt, 3.3 V |
+| 125 °C | fs, 3.0 V | ss, 3.0 V |
+
+Against each point's own `.noise`, the deck's OTA thermal noise lies between 0.2 % under (ss,
+3.0 V, -40 °C) and 4.3 % over, its flicker noise up to 18 % over (ff, 3.6 V, 125 °C), and the
+sum of the sources in the band at most 5.4 % over, or 0.23 dB (`make size` of 2026-12-24).
+
+## The static case
+
+The sequences and weights are a figure that signoff does not re-simulate, so `make noise-static`
+(`meshsizer/check/noise_static.py`) holds them against `.noise` by a second simulation. OTA1 is
+placed in unity feedback, with the bench's CMFB source and load, and its input noise is played at
+its input: the white sequence weighted to the `.noise` white density unsampled (S fs/2 a clock)
+and the flicker sequence with the deck's weight. The transient runs one period after 8 clocks of
+warm-up at reltol 1e-6. Its output, sampled once a clock, is compared over two bands with
+`.noise` of the same circuit: the signal band (125 Hz to 4.125 kHz, the 16 bins), where flicker
+noise dominates, and 64 to 256 kHz, where white noise dominates. The transient's power must lie
+within 15 % of `.noise`'s. The sequence puts each bin's density times the bin width where
+`.noise` integrates, which differs by 3 % for 1/f over 16 bins, and the sources are the largest
+over the corners at a temperature. The check runs at tt, 27 °C and at the point that sets the
+flicker term at -40 and 125 °C.
+
+`make noise-static` of 2026-12-24 (`build/reports/noise_static.json`):
+
+| point | band | transient (V²) | `.noise` (V²) | ratio |
+|---|---|---|---|---|
+| tt, 3.3 V, 27 °C | signal | 1.167e-10 | 1.143e-10 | 1.021 |
+| tt, 3.3 V, 27 °C | white | 1.847e-10 | 1.879e-10 | 0.983 |
+| ss, 3.6 V, -40 °C | signal | 8.738e-11 | 8.581e-11 | 1.018 |
+| ss, 3.6 V, -40 °C | white | 1.259e-10 | 1.255e-10 | 1.002 |
+| ss, 3.0 V, 125 °C | signal | 1.858e-10 | 1.814e-10 | 1.024 |
+| ss, 3.0 V, 125 °C | white | 3.199e-10 | 3.255e-10 | 0.983 |
+
+`tests/test_noise_static.py` runs the same check in CI, and runs it once more with the flicker
+weight 1.2 times and the white weight half of what `.noise` gives, which fails both bands.
+
+The static case covers the OTA's density. The fold of its thermal noise by the closed loop's
+bandwidth in phase 2 comes from the budget's equation, S gm / (4 (Cs1 + Cin)), which assumes a
+single pole at gm / (2π (Cs1 + Cin)) and no load beyond Ci1. `make noise-static` holds it against
+a second simulation as a cross-simulation row (|ratio - 1| at most 0.3): `.noise` of OTA1 with
+Cs1 and Ci1 in phase 2 and nothing else at its outputs, read at the summing nodes and integrated
+from 1 kHz to 10 GHz. At tt, 27 °C it gives 3.37e-8 V² against 2.53e-8 V² predicted, a ratio of
+0.75, inside the limit but with little to spare. The same deck, run once by hand with its
+spectrum written out at 10 points a decade, shows why. The density at the summing nodes is flat at
+8.1e-16 V²/Hz and falls to a third at 31.6 MHz, a pole at about 23.6 MHz rather than the 19.2 MHz
+of gm / (2π (Cs1 + Cin)). Up to 1 GHz it integrates to 3.05e-8 V², and the tail above 1 GHz, which
+the switches' resistance would cut in the modulator, adds the rest. So the sources' thermal term,
+and the budget's, are about 20 % low, which is 0.3 dB of the total noise at tt.
+The kT/C terms have their second simulation in the cross-simulation's kT/C row (`doc/sizing.md`).
+
+## Cross-simulation of the OTA's noise
+
+The OTA sizing now predicts the differential input noise density from the gm/ID tables' drain
+noise per width of the pair, the sinks and the sources at their operating points (the cascodes
+are left out), at the tables' two noise frequencies. `make crosssim-ota` of 2026-12-24
+(`build/reports/crosssim_ota.json`) holds them against the `.noise` bench at tt, 27 °C:
+
+| row | predicted | `.noise` | ratio - 1 |
+|---|---|---|---|
+| input noise at 1 kHz | 3.05e-14 V²/Hz | 3.19e-14 V²/Hz | -0.046 |
+| input noise at 1 MHz | 8.01e-16 V²/Hz | 8.41e-16 V²/Hz | -0.047 |
+
+## SNDR with noise
+
+`make sndr-standin` runs tt, ss and ff with the sources (`tt_noise`, `ss_noise` and `ff_noise` in
+`design/sndr_standin.toml`) beside the same corners without them. Its figures count for no row.
