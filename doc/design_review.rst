@@ -104,7 +104,7 @@ First review
        chose the gate area over CDS or chopping; the sndr testbench's fixed-seed sources shaped
        to ``.noise`` and scaled with temperature and the MIM corner (``doc/noise_sources.md``,
        ``tests/test_noise_sequence.py``, ``tests/test_noise_sources.py``); the static case against
-       ``.noise`` (``make noise-static`` of 2026-12-24, within 2.4 % at three temperatures,
+       ``.noise`` (``make noise-static`` of 2026-12-24, within 3 % at three temperatures,
        ``tests/test_noise_static.py``); the cross-simulation's noise rows at 1 kHz and 1 MHz
        (``make crosssim-ota``, ``tests/test_crosssim.py``)
    * - R10

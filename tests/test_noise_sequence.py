@@ -77,3 +77,14 @@ def test_sequence_that_is_not_finite_fails():
     sequence[5] = np.nan
     with pytest.raises(noise_sequence.SequenceError, match="not finite"):
         noise_sequence.band_power(sequence, RATE, 200, 4e3)
+
+
+def test_a_quarter_turn_adds_in_power():
+    white = noise_sequence.white(CLOCKS, 5)
+    # flicker scaled to about the white sequence's power in the band
+    flicker = np.sqrt(2.3e9) * noise_sequence.shaped(CLOCKS, RATE, FREQUENCY, FLICKER, 5, quarter=True)
+    power = [noise_sequence.band_power(x, RATE, 200, 4e3) for x in (white, flicker, white + flicker)]
+    assert power[2] == pytest.approx(power[0] + power[1], rel=1e-9)
+    # phases drawn apart leave a cross term in a band of 16 bins
+    apart = np.sqrt(2.3e9) * noise_sequence.shaped(CLOCKS, RATE, FREQUENCY, FLICKER, 6)
+    assert noise_sequence.band_power(white + apart, RATE, 200, 4e3) != pytest.approx(power[0] + power[1], rel=0.01)

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from meshsizer import kit
+from meshsizer.dsm import noise_sequence
 from meshsizer.netlist import render
 from meshsizer.size import noise_sources
 
@@ -37,9 +38,9 @@ def test_points_are_every_corner_of_the_sndr_rows():
 
 
 @pytest.mark.parametrize("old, new, match", [
-    ("ota_flicker = 1904}", "ota_flicker = 1901}", "share a seed"),
-    (", ota_flicker = 1904}", "}", "exactly"),
-    ("ota_flicker = 1904}", "ota_flicker = true}", "not a whole number"),
+    ("ktc_int2 = 1902}", "ktc_int2 = 1901}", "share a seed"),
+    (", ktc_int2 = 1902}", "}", "exactly"),
+    ("ktc_int2 = 1902}", "ktc_int2 = true}", "not a whole number"),
     ('figure = "sndr.sndr_db"', 'figure = "sndr.snr_db"', "no row"),
 ])
 def test_garbled_plan_fails(tmp_path, old, new, match):
@@ -111,11 +112,21 @@ def test_built_sources_match_the_noise_budget(build_file):
     osr = 128
     cs1 = json.loads(build_file("sizing/capacitors.json").read_text())["capacitance_f"]["cs1"]
     assert typical["terms"]["ktc_int1"] / osr == pytest.approx(4 * 1.380649e-23 * 300.15 / cs1 / osr)
+    assert set(sources["sequences"]) == {"white", "ktc_int2", "ota_flicker"}
     for name, sequence in sources["sequences"].items():
         assert len(sequence) == sources["clocks"], name
 
 
-def test_sndr_deck_plays_four_sequences_on_the_clock_breakpoints(build_file, tmp_path):
+def test_added_sources_hold_the_sum_of_their_powers(build_file):
+    # white and flicker share their phases a quarter turn apart; int2's kT/C adds its own
+    sources = json.loads(build_file("sizing/noise_sources.json").read_text())
+    white, flicker = (np.array(sources["sequences"][name]) for name in ("white", "ota_flicker"))
+    rate = 1 / sources["period_s"]
+    power = [noise_sequence.band_power(sequence, rate, 100, 4e3) for sequence in (white, 3e-3 * flicker, white + 3e-3 * flicker)]
+    assert power[2] == pytest.approx(power[0] + power[1], rel=1e-9)
+
+
+def test_sndr_deck_plays_three_sequences_on_the_clock_breakpoints(build_file, tmp_path):
     noise = render.read_noise(build_file("sizing/noise_sources.json"))
     deck = tmp_path / "sndr.sp"
     render.bench("sndr", build_file("sizing/dsm2.json"), deck, noise=noise, run_clocks=6, warmup=2)
@@ -124,7 +135,7 @@ def test_sndr_deck_plays_four_sequences_on_the_clock_breakpoints(build_file, tmp
     clock = next(line for line in text.splitlines() if line.startswith("Vclk"))
     repeat = float(clock.split("r=")[1])
     period = noise["period_s"]
-    for name in ("ktc_int1", "ktc_int2", "ota_thermal", "ota_flicker"):
+    for name in ("white", "ktc_int2", "ota_flicker"):
         values = [item for item in text.split(f"Vnoise_{name} noise_{name} 0 pwl(")[1].split(")")[0].split() if item != "+"]
         times = [float(value) for value in values[0::2]]
         assert len(times) == 1 + 2 * (2 + 6 + 1)

@@ -2,7 +2,7 @@ import copy
 
 import pytest
 
-from meshsizer.check import noise_static
+from meshsizer.check import crosssim, noise_static
 from meshsizer.netlist import render
 
 
@@ -49,21 +49,13 @@ def test_points_are_typical_and_each_temperature(noise):
     assert points[1]["name"] == "tt_3.3V_27C"
 
 
-@pytest.mark.parametrize("ratio, passed", [(1.29, True), (1.31, False), (0.71, True), (0.69, False)])
-def test_fold_limit_both_sides(ratio, passed):
-    assert noise_static.crosssim_row(ratio * 1e-8, 1e-8)["pass"] is passed
-
-
-@pytest.mark.parametrize("simulated", [None, float("nan"), 0.0, -1e-8])
-def test_fold_not_simulated_fails(simulated):
-    assert not noise_static.crosssim_row(1e-8, simulated)["pass"]
-
-
 def test_sources_hold_against_noise_at_every_temperature(build_file, tmp_path):
     results, folded = noise_static.check(build_file("sizing/noise_sources.json"), build_file("sizing/ota.json"),
                                          build_file("netlist/ota.spice"), tmp_path)
     assert noise_static.report(results, folded, tmp_path / "report.json")
-    assert folded["point"] == "tt_3.3V_27C"
+    # the fold is a cross-simulation row, held to |ratio - 1| <= 0.3
+    assert folded["point"] == "tt_3.3V_27C" and folded["figure"] == "sampled_thermal_v2"
+    assert abs(folded["error"]) <= crosssim.RATIO_LIMIT
     for result in results:
         for row in result["rows"]:
             # the transient follows the played sequence to well inside the tolerance
@@ -71,14 +63,15 @@ def test_sources_hold_against_noise_at_every_temperature(build_file, tmp_path):
 
 
 def test_sources_off_by_a_little_fail(noise, build_file, tmp_path):
-    # flicker power 1.2 times and white power half of what .noise gives, at tt only
+    # flicker power 1.3 times and white power half of what .noise gives, at tt only; the signal band
+    # reads 2.8 % low for a sum over bins, so 1.3 lands near 1.26
     wrong = copy.deepcopy(noise)
     for entry in wrong["envelope"]:
-        entry["ota_flicker"]["value"] *= 1.2
+        entry["ota_flicker"]["value"] *= 1.3
         entry["ota_white"]["value"] *= 0.5
     typical = next(point for point in wrong["points"] if point["name"] == "tt_3.3V_27C")
     result = noise_static.simulate((wrong, typical, build_file("sizing/ota.json"), build_file("netlist/ota.spice"), tmp_path))
     rows = {row["band"]: row for row in result["rows"]}
-    assert not rows["signal"]["pass"] and rows["signal"]["ratio"] == pytest.approx(1.2, rel=0.05)
+    assert not rows["signal"]["pass"] and rows["signal"]["ratio"] == pytest.approx(1.26, rel=0.03)
     # the white band holds some flicker noise too, so it falls by less than half
     assert not rows["white"]["pass"] and 0.5 < rows["white"]["ratio"] < 0.7

@@ -39,6 +39,13 @@ def test_combined_ratio_against_hand_calculation():
     assert noise_report.combined(80.0, 90.0) == pytest.approx(79.586, abs=1e-3)
 
 
+def test_rest_takes_a_part_from_the_total():
+    # 80 dB in all, of which a part at 83 dB: the rest is 10 log10 of 1 / (1e-8 - 10^-8.3)
+    assert noise_report.rest(80.0, 83.0) == pytest.approx(-10 * math.log10(1e-8 - 10**-8.3))
+    assert noise_report.rest(noise_report.combined(80.0, 83.0), 83.0) == pytest.approx(80.0)
+    assert noise_report.rest(83.0, 80.0) is None
+
+
 def write_record(path, noise, clocks=4096, column=None):
     times = (np.arange(clocks) + 33) * BENCH["period_s"] - 2e-8
     u = 2 * BENCH["amplitude_v"] * np.sin(2 * np.pi * 3 / (4096 * BENCH["period_s"]) * times) + noise

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from meshsizer import kit, ngspice, sizing_file
+from meshsizer.check import crosssim
 from meshsizer.dsm import noise_sequence
 from meshsizer.netlist import render
 
@@ -17,8 +18,6 @@ from meshsizer.netlist import render
 # the bin width where .noise integrates, 3 % apart for 1/f over the 16 bins of the band, and the
 # sources are the largest over the corners at a temperature, a few percent above the point's own.
 TOLERANCE = 0.15
-# the cross-simulation's limit, for the fold of the OTA's thermal noise
-FOLD_LIMIT = 0.3
 SETTINGS = {"warmup": 8, "sample_before": 2e-8, "edge": 1e-10, "tmax": 2.5e-8, "reltol": 1e-6, "vntol": 1e-9,
             "points_per_decade": 50}
 
@@ -30,7 +29,7 @@ class StaticError(RuntimeError):
 def bands_of(noise):
     """The signal band from the record's first bin, where flicker noise rules, and a band of white noise
     well inside the OTA's closed-loop bandwidth."""
-    step = 1 / (len(noise["sequences"]["ota_thermal"]) * noise["period_s"])
+    step = 1 / (len(noise["sequences"]["white"]) * noise["period_s"])
     rate = 1 / noise["period_s"]
     return [
         {"name": "signal", "low_hz": 0.5 * step, "high_hz": noise["band_hz"] + 0.5 * step},
@@ -81,7 +80,7 @@ def simulate(job):
                  cell_netlist=Path(netlist_path).resolve(), temp=point["temp_c"], vdd=point["vdd"], noise=noise,
                  bands=bands_of(noise), **SETTINGS)
     figures = ngspice.figures(ngspice.run(deck.read_text(), folder, name="noise_static"))
-    count = len(noise["sequences"]["ota_thermal"])
+    count = len(noise["sequences"]["white"])
     output, played = read_samples(folder / "noise_static.txt", count)
     rate = 1 / noise["period_s"]
     rows = []
@@ -104,15 +103,8 @@ def fold(job):
                  cs1=noise["cs1_typ_f"], ci1=noise["ci1_typ_f"], low_hz=1e3, high_hz=1e10,
                  points_per_decade=SETTINGS["points_per_decade"])
     figures = ngspice.figures(ngspice.run(deck.read_text(), folder, name="noise_fold"))
-    row = crosssim_row(point["terms"]["ota_thermal"], figures.get("summing_v2"))
+    row = crosssim.compare("sampled_thermal_v2", point["terms"]["ota_thermal"], figures.get("summing_v2"))
     return {"point": point["name"], **row}
-
-
-def crosssim_row(predicted, simulated):
-    if not isinstance(simulated, float) or not np.isfinite(simulated) or simulated <= 0:
-        return {"predicted_v2": predicted, "simulated_v2": simulated, "pass": False, "error": "not simulated"}
-    ratio = predicted / simulated
-    return {"predicted_v2": predicted, "simulated_v2": simulated, "ratio": ratio, "pass": abs(ratio - 1) <= FOLD_LIMIT}
 
 
 def check(noise_path, sizing_path, netlist_path, run_root, workers=None):
@@ -132,11 +124,10 @@ def check(noise_path, sizing_path, netlist_path, run_root, workers=None):
 
 def report(results, folded, path):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(json.dumps({"tolerance": TOLERANCE, "points": results, "fold_limit": FOLD_LIMIT,
-                                      "fold": folded}, indent=1) + "\n")
+    Path(path).write_text(json.dumps({"tolerance": TOLERANCE, "points": results, "fold": folded}, indent=1) + "\n")
     verdict = "pass" if folded["pass"] else "FAIL"
-    print(f"noise fold {folded['point']}: predicted {folded['predicted_v2']:.4g} V2, summing nodes "
-          f"{folded['simulated_v2']} V2, {verdict}")
+    print(f"noise fold {folded['point']}: predicted {folded['predicted']:.4g} V2, summing nodes "
+          f"{folded['simulated']} V2, {verdict}")
     passed = folded["pass"]
     for result in results:
         for row in result["rows"]:

@@ -3,7 +3,9 @@
 A sequence is a random-phase multisine: every bin of its period carries exactly the target power and
 only the phases are drawn. A Gaussian draw would scatter the power of the 16 bins of a 4 kHz band in
 a 4096-clock record by about 25 %, which would move the SNDR between seeds by more than the noise
-figure itself. Its samples are still close to Gaussian, because every sample sums many bins.
+figure itself. Its samples are still close to Gaussian, because every sample sums many bins. Two
+sequences of independent phases would scatter the power of their sum in the same way, so sources
+that are added share their phases a quarter turn apart.
 """
 
 import numpy as np
@@ -22,9 +24,11 @@ def bin_frequencies(clocks, rate_hz):
     return np.arange(clocks // 2 + 1) * rate_hz / clocks
 
 
-def shaped(clocks, rate_hz, frequency_hz, density_v2_hz, seed):
+def shaped(clocks, rate_hz, frequency_hz, density_v2_hz, seed, quarter=False):
     """A sequence whose one-sided spectrum follows the density given (V^2/Hz against Hz, interpolated in
-    its logarithm); bin 0 and the bin at half the rate are left empty."""
+    its logarithm); bin 0 and the bin at half the rate are left empty. With quarter, every phase that the
+    seed draws is turned by 90 degrees, so the sequence is orthogonal in every bin to the one drawn
+    without, and the power of their sum is the sum of their powers."""
     check_length(clocks)
     if rate_hz <= 0:
         raise SequenceError(f"rate {rate_hz!r} is not positive")
@@ -48,16 +52,16 @@ def shaped(clocks, rate_hz, frequency_hz, density_v2_hz, seed):
 
     # one-sided power of bin k is 2 |X_k|^2 / N^2, so |X_k| = N sqrt(P(f_k) df / 2)
     step = rate_hz / clocks
-    phases = np.random.default_rng(seed).uniform(0, 2 * np.pi, len(bins))
+    phases = np.random.default_rng(seed).uniform(0, 2 * np.pi, len(bins)) + (np.pi / 2 if quarter else 0.0)
     spectrum = np.zeros(clocks // 2 + 1, dtype=complex)
     spectrum[1:-1] = clocks * np.sqrt(density * step / 2) * np.exp(1j * phases)
     return np.fft.irfft(spectrum, clocks)
 
 
-def white(clocks, seed):
+def white(clocks, seed, quarter=False):
     """Unit variance, flat up to half the rate but for its two empty bins."""
     check_length(clocks)
-    sequence = shaped(clocks, 1.0, [0.5 / clocks, 0.5], [2.0, 2.0], seed)
+    sequence = shaped(clocks, 1.0, [0.5 / clocks, 0.5], [2.0, 2.0], seed, quarter)
     return sequence / np.sqrt(np.mean(sequence**2))
 
 
@@ -96,14 +100,3 @@ def worst_bin_error(sequence, rate_hz, frequency_hz, density_v2_hz, low_hz, high
     target = np.exp(np.interp(np.log(frequencies[inside]), np.log(frequency_hz), np.log(density_v2_hz))) * rate_hz / len(sequence)
     return float(np.max(np.abs(power[inside] / target - 1)))
 
-
-def density_power(frequency_hz, density_v2_hz, low_hz, high_hz, points=400):
-    """The density integrated from low to high, in its logarithm between the points given."""
-    frequency_hz = np.asarray(frequency_hz, dtype=float)
-    density_v2_hz = np.asarray(density_v2_hz, dtype=float)
-    if not frequency_hz[0] <= low_hz < high_hz <= frequency_hz[-1]:
-        raise SequenceError(f"{low_hz:g} to {high_hz:g} Hz lies outside the density's "
-                            f"{frequency_hz[0]:g} to {frequency_hz[-1]:g} Hz")
-    grid = np.geomspace(low_hz, high_hz, points)
-    density = np.exp(np.interp(np.log(grid), np.log(frequency_hz), np.log(np.maximum(density_v2_hz, 1e-300))))
-    return float(np.trapezoid(density, grid))

@@ -18,9 +18,11 @@ from meshsizer.size import ota_noise
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 PLAN_KEYS = ("figure", "seeds")
-TERMS = ("ktc_int1", "ktc_int2", "ota_thermal", "ota_flicker")
-# the OTA's white noise as .noise gives it, unsampled: the static case plays it, the sndr bench does not
-STATIC_TERMS = ("ota_white", "ota_flicker")
+# The white terms, kT/C of int1 and the OTA's sampled thermal noise, share one unit sequence, because
+# the sum of two independent white noises is white with the sum of their variances. The flicker
+# sequence takes the white one's phases a quarter turn on, and int2's kT/C, a hundredth of the
+# in-band noise, has phases of its own.
+SEQUENCES = ("white", "ktc_int2")
 
 
 class NoiseSourceError(RuntimeError):
@@ -35,8 +37,8 @@ def read_plan(design_path):
         raise NoiseSourceError(str(error)) from None
     plan = targets["noise_sources"]
     seeds = plan["seeds"]
-    if not isinstance(seeds, dict) or set(seeds) != set(TERMS):
-        raise NoiseSourceError(f"{design_path}: [noise_sources] seeds must name exactly {', '.join(TERMS)}")
+    if not isinstance(seeds, dict) or set(seeds) != set(SEQUENCES):
+        raise NoiseSourceError(f"{design_path}: [noise_sources] seeds must name exactly {', '.join(SEQUENCES)}")
     for name, seed in seeds.items():
         if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
             raise NoiseSourceError(f"{design_path}: seed {name} = {seed!r} is not a whole number")
@@ -172,11 +174,13 @@ def envelope(points):
 
 
 def flicker_shape(point, bench, seed):
-    """The flicker sequence of a point's spectrum, scaled to unit power in the band's bins."""
+    """The flicker sequence of a point's spectrum, scaled to unit power in the band's bins, on the white
+    sequence's phases turned a quarter."""
     frequency, density = spectrum_of(point)
     white = white_density(frequency, density, point["white_hz"])
     rate = 1 / bench["period_s"]
-    sequence = noise_sequence.shaped(bench["clocks"], rate, frequency, flicker_density(frequency, density, white), seed)
+    sequence = noise_sequence.shaped(bench["clocks"], rate, frequency, flicker_density(frequency, density, white), seed,
+                                     quarter=True)
     power = noise_sequence.band_power(sequence, rate, 0.5 / (bench["clocks"] * bench["period_s"]), bench["band_hz"])
     if not power > 0:
         raise NoiseSourceError(f"{point['name']}: the spectrum holds no flicker noise in the band")
@@ -184,14 +188,13 @@ def flicker_shape(point, bench, seed):
 
 
 def sequences(plan, bench, shape_point):
-    """The unit sequences of the four sources: white, differenced white, white and flicker."""
+    """The unit sequences: white, flicker on the white one's phases turned a quarter, and differenced white."""
     clocks, seeds = bench["clocks"], plan["seeds"]
     try:
         return {
-            "ktc_int1": noise_sequence.white(clocks, seeds["ktc_int1"]),
+            "white": noise_sequence.white(clocks, seeds["white"]),
+            "ota_flicker": flicker_shape(shape_point, bench, seeds["white"]),
             "ktc_int2": noise_sequence.differenced(noise_sequence.white(clocks, seeds["ktc_int2"])),
-            "ota_thermal": noise_sequence.white(clocks, seeds["ota_thermal"]),
-            "ota_flicker": flicker_shape(shape_point, bench, seeds["ota_flicker"]),
         }
     except noise_sequence.SequenceError as error:
         raise NoiseSourceError(str(error)) from None

@@ -58,6 +58,13 @@ def combined(*ratios_db):
     return -10 * math.log10(sum(10 ** (-ratio / 10) for ratio in ratios_db))
 
 
+def rest(total_db, part_db):
+    """The ratio left for the other noises once one part is taken from the total, or None where the part
+    holds it all."""
+    left = 10 ** (-total_db / 10) - 10 ** (-part_db / 10)
+    return -10 * math.log10(left) if left > 0 else None
+
+
 def budget_at(capacitors, point):
     for entry in capacitors["budget"]:
         if entry["corner"] == point["corner"] and entry["temp_c"] == point["temp"]:
@@ -83,6 +90,8 @@ def build(cases, report, bench, capacitors, out):
                                            clocks=bench["clocks"])["sndr_db"]
             row["played_band_v2"] = noise_sequence.band_power(noise - np.mean(noise), bench["clock_hz"],
                                                               0.5 * bench["clock_hz"] / bench["clocks"], bench["band_hz"])
+        if row["with_db"] is not None:
+            row["rest_db"] = rest(row["with_db"], row["input_snr_db"])
         if row["with_db"] is not None and row["without_db"] is not None:
             row["expected_db"] = combined(row["without_db"], row["input_snr_db"])
             row["gap_db"] = row["with_db"] - row["expected_db"]
@@ -104,12 +113,13 @@ def markdown(result, report_path, runs_folder):
     lines = [HEADER.format(report=report_path, runs=runs_folder),
              f"Records of 4096 clocks under the limited copy at the setting {result['settings']}.", "",
              "| corner | temp (C) | vdd (V) | SNDR without noise (dB) | SNDR with noise (dB) | SNR of the played input (dB) "
-             "| expected (dB) | gap (dB) | played in band (V^2) | budget's noise (V^2) | budget's SNR (dB) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| expected (dB) | gap (dB) | the rest of the record with noise (dB) | played in band (V^2) "
+             "| budget's noise (V^2) | budget's SNR (dB) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in result["rows"]:
         lines.append(f"| {row['corner']} | {row['temp']} | {row['vdd']} | {cell(row['without_db'])} | {cell(row['with_db'])} "
                      f"| {cell(row.get('input_snr_db'))} | {cell(row.get('expected_db'))} | {cell(row.get('gap_db'))} "
-                     f"| {cell(row.get('played_band_v2'), scientific=True)} | {cell(row.get('budget_noise_v2'), scientific=True)} "
+                     f"| {cell(row.get('rest_db'))} | {cell(row.get('played_band_v2'), scientific=True)} | {cell(row.get('budget_noise_v2'), scientific=True)} "
                      f"| {cell(row.get('budget_db'))} |")
     return "\n".join(lines) + "\n"
 

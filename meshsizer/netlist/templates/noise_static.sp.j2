@@ -6,7 +6,7 @@ noise_static: the integrator OTA in unity feedback with its input-referred noise
 .temp {{ temp }}
 .param vdd={{ vdd }} vcm={{ sizing.bias.vcm_v }} cload={{ sizing.bias.load_cap_f }} ibias={{ sizing.bias.ibias_a }}
 {% set period = noise.period_s -%}
-{% set count = noise.sequences.ota_thermal | length -%}
+{% set count = noise.sequences.white | length -%}
 {% set first = (warmup + 1) * period - sample_before -%}
 .options reltol={{ reltol }} vntol={{ vntol }} method=gear interp
 
@@ -27,7 +27,7 @@ Rreference reference 0 1k
 * Unity feedback through the sources, so the output follows the played noise in the band. The
 * sources are the OTA's own white and flicker noise as .noise gives them, unsampled, with the
 * testbench's white sequence and weights taken from the largest over the corners at this temperature.
-{{ sequence_source('ota_white', noise.sequences.ota_thermal, period, edge, warmup + count + 2) }}
+{{ sequence_source('ota_white', noise.sequences.white, period, edge, warmup + count + 2) }}
 {{ sequence_source('ota_flicker', noise.sequences.ota_flicker, period, edge, warmup + count + 2) }}
 Bnoise noise 0 V = sqrt({{ by_temperature(noise.envelope, 'ota_white') }}) * v(noise_ota_white)
 + + sqrt({{ by_temperature(noise.envelope, 'ota_flicker') }}) * v(noise_ota_flicker)

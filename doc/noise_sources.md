@@ -8,15 +8,15 @@ live in the testbench and never in a cell.
 ## The sources
 
 `meshsizer/size/noise_sources.py` writes `build/sizing/noise_sources.json`, and the bench template
-plays it (`meshsizer/netlist/templates/noise_sources.sp.j2`). There are four sources, each a unit
-sequence of one value a clock and a weight:
+plays it (`meshsizer/netlist/templates/noise_sources.sp.j2`). Four terms are played through three
+unit sequences of one value a clock, each with a weight:
 
-| source | unit sequence | variance a clock at tt, 27 °C | in the band (bins 1 to 16) |
+| term | unit sequence | variance a clock at tt, 27 °C | in the band (bins 1 to 16) |
 |---|---|---|---|
 | kT/C of int1, both phases, both sides | white | 4kT/Cs1 = 2.96e-8 V² | 2.31e-10 V² |
-| kT/C of int2, referred through (1 - 1/z) / a1 | first difference of white | 3.79e-6 V² | 3.3e-12 V² |
-| OTA1 thermal noise, sampled at the end of phase 2 | white | S gm / (4 (Cs1 + Cin)) = 2.53e-8 V² | 1.98e-10 V² |
+| OTA1 thermal noise, sampled at the end of phase 2 | the same white | S gm / (4 (Cs1 + Cin)) = 2.53e-8 V² | 1.98e-10 V² |
 | OTA1 flicker noise, the `.noise` density above its white floor | shaped to that density at tt, 27 °C | 2.14e-10 V² | 1.08e-10 V² |
+| kT/C of int2, referred through (1 - 1/z) / a1 | first difference of white | 3.79e-6 V² | 3.3e-12 V² |
 
 The in-band figures are those of the budget (2.31, 1.97 and 1.12e-10 V², `doc/sizing.md`) but for
 the flicker term, which the budget integrates from 125 Hz and the 4096-clock record holds from its
@@ -24,21 +24,26 @@ first bin at 250 Hz. `tests/test_noise_sources.py` holds the terms against a han
 against the budget's own figures.
 
 Each sequence is a random-phase multisine: every bin of its 4096-clock period carries exactly the
-target power, and only the phases come from the seed (1901 to 1904 in `design/dsm2.toml`). A
+target power, and only the phases come from the seed (1901 and 1902 in `design/dsm2.toml`). A
 Gaussian draw would scatter the power of the 16 in-band bins by about 25 %, which is more than
 the noise figure that we want to see. The samples of a multisine are still close to Gaussian,
-because each sums some 2000 bins. Since the sequence is periodic in the record, the record after
-the warm-up holds one whole period. `tests/test_noise_sequence.py` holds a white and a 1/f
-sequence to their targets bin by bin and fails both with the power off by a factor of 2 either
-way. The same seed gives the same sequence, so two runs of a deck see identical samples. ngspice's
-`trnoise` source is not used, because it does not repeat under a fixed seed.
+because each sums some 2000 bins. Sequences with phases drawn apart would scatter the power of
+their sum in the same way, because their cross terms do not average out over 16 bins. A first
+version with four sequences of four seeds put 7.0e-10 V² in the band at tt against 5.4e-10 V² for
+the sum of its terms. So the two white terms share one sequence, whose weight is the root of
+their summed variances, and the flicker sequence takes the white one's phases turned a quarter,
+so that white and flicker add exactly in power. Only int2's kT/C, a hundredth of the noise, has a
+seed of its own, and the sum of the three lies 1.5 % above the sum of their powers at tt, ss and
+ff. Since each sequence is periodic in the record, the record after the warm-up holds one whole
+period. `tests/test_noise_sequence.py` holds a white and a 1/f sequence to their targets bin by bin
+and fails both with the power off by a factor of 2 either way. The same seed gives the same
+sequence, so two runs of a deck see identical samples. ngspice's `trnoise` source is not used,
+because it does not repeat under a fixed seed.
 
 Sample k is held from the middle of clock k's phase 2 through its phase 1, when int1 samples it.
 The step to the next value is a ramp between two instants at which the CLK source already has
 breakpoints, its repeat point 244 ns after the falling edge and the start of its rising edge. So
-the sources add no breakpoint and no time step, and the input switches are open on the ramps. A
-4096-clock run costs 3 % more time with the sources than without them (30 clocks at tt, 0.93
-against 0.91 s per clock under the limited copy).
+the sources add no breakpoint, and the input switches are open on the ramps.
 
 ### One deck for every corner
 
@@ -79,15 +84,18 @@ flicker term at -40 and 125 °C.
 
 | point | band | transient (V²) | `.noise` (V²) | ratio |
 |---|---|---|---|---|
-| tt, 3.3 V, 27 °C | signal | 1.167e-10 | 1.143e-10 | 1.021 |
-| tt, 3.3 V, 27 °C | white | 1.847e-10 | 1.879e-10 | 0.983 |
-| ss, 3.6 V, -40 °C | signal | 8.738e-11 | 8.581e-11 | 1.018 |
-| ss, 3.6 V, -40 °C | white | 1.259e-10 | 1.255e-10 | 1.002 |
-| ss, 3.0 V, 125 °C | signal | 1.858e-10 | 1.814e-10 | 1.024 |
-| ss, 3.0 V, 125 °C | white | 3.199e-10 | 3.255e-10 | 0.983 |
+| tt, 3.3 V, 27 °C | signal | 1.111e-10 | 1.143e-10 | 0.972 |
+| tt, 3.3 V, 27 °C | white | 1.894e-10 | 1.879e-10 | 1.008 |
+| ss, 3.6 V, -40 °C | signal | 8.337e-11 | 8.581e-11 | 0.972 |
+| ss, 3.6 V, -40 °C | white | 1.292e-10 | 1.255e-10 | 1.029 |
+| ss, 3.0 V, 125 °C | signal | 1.764e-10 | 1.814e-10 | 0.972 |
+| ss, 3.0 V, 125 °C | white | 3.277e-10 | 3.255e-10 | 1.007 |
+
+The signal band reads 2.8 % low at every point, which is the difference between a sum over bins
+and the integral for 1/f.
 
 `tests/test_noise_static.py` runs the same check in CI, and runs it once more with the flicker
-weight 1.2 times and the white weight half of what `.noise` gives, which fails both bands.
+weight 1.3 times and the white weight half of what `.noise` gives, which fails both bands.
 
 The static case covers the OTA's density. The fold of its thermal noise by the closed loop's
 bandwidth in phase 2 comes from the budget's equation, S gm / (4 (Cs1 + Cin)), which assumes a
