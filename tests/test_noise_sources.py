@@ -126,7 +126,7 @@ def test_added_sources_hold_the_sum_of_their_powers(build_file):
     assert power[2] == pytest.approx(power[0] + power[1], rel=1e-9)
 
 
-def test_sndr_deck_plays_three_sequences_on_the_clock_breakpoints(build_file, tmp_path):
+def test_sndr_deck_ramps_the_sequences_away_from_the_clock_corners(build_file, tmp_path):
     noise = render.read_noise(build_file("sizing/noise_sources.json"))
     deck = tmp_path / "sndr.sp"
     render.bench("sndr", build_file("sizing/dsm2.json"), deck, noise=noise, run_clocks=6, warmup=2)
@@ -135,14 +135,20 @@ def test_sndr_deck_plays_three_sequences_on_the_clock_breakpoints(build_file, tm
     clock = next(line for line in text.splitlines() if line.startswith("Vclk"))
     repeat = float(clock.split("r=")[1])
     period = noise["period_s"]
+    corners = [float(value) for value in clock[clock.index("(") + 1:clock.index(")")].split()[0::2]]
+    # the clock's corners within one period, from its repeat point on
+    phases = sorted({(corner - repeat) % period for corner in corners})
     for name in ("white", "ktc_int2", "ota_flicker"):
         values = [item for item in text.split(f"Vnoise_{name} noise_{name} 0 pwl(")[1].split(")")[0].split() if item != "+"]
         times = [float(value) for value in values[0::2]]
         assert len(times) == 1 + 2 * (2 + 6 + 1)
-        # ramps run from the clock's repeat point to the start of its rising edge
         for clock_index, (start, end) in enumerate(zip(times[1::2], times[2::2]), start=1):
-            assert start == pytest.approx(clock_index * period + repeat, abs=1e-18)
-            assert end == pytest.approx(clock_index * period + period / 2, abs=1e-18)
+            assert start == pytest.approx(clock_index * period + 5 * period / 16, abs=1e-18)
+            assert end == pytest.approx(clock_index * period + 7 * period / 16, abs=1e-18)
+        # every ramp corner lies at least 60 ns from every clock corner
+        for time in times[1:]:
+            phase = (time - repeat) % period
+            assert min(min(abs(phase - other), period - abs(phase - other)) for other in phases) > 60e-9, (name, time)
 
 
 def test_garbled_noise_file_fails(tmp_path):

@@ -69,3 +69,27 @@ def test_short_or_garbled_record_fails(tmp_path):
         noise_report.played_noise(tmp_path / "garbled.txt", BENCH)
     with pytest.raises(noise_report.NoiseReportError, match="cannot be read"):
         noise_report.played_noise(tmp_path / "none.txt", BENCH)
+
+
+def test_table_of_a_pair_and_of_a_point_not_run(tmp_path):
+    points = cases(("tt", {"corner": "tt", "temp": 27, "vdd": 3.3}),
+                   ("tt_noise", {"corner": "tt", "temp": 27, "vdd": 3.3, "noise": True}),
+                   ("ss", {"corner": "ss", "temp": 125, "vdd": 3.0}),
+                   ("ss_noise", {"corner": "ss", "temp": 125, "vdd": 3.0, "noise": True}))
+    folder = tmp_path / "analysis" / "limited" / "tt_noise.cheap"
+    folder.mkdir(parents=True)
+    noise = 1e-5 * np.cos(np.arange(4096) * 2 * np.pi * 7 / 4096)
+    write_record(folder / "sndr_samples.txt", noise)
+    report = {"points": [{"point": "tt", "copy": {"sndr_db": 82.0}}, {"point": "tt_noise", "copy": {"sndr_db": 80.0}},
+                         {"point": "ss", "copy": {"sndr_db": 84.0}}, {"point": "ss_noise", "error": "not run"}]}
+    budget = {"budget": [{"corner": "tt", "temp_c": 27, "snr_db": 81.0, "terms_v2": {"ktc_int1": 2e-10, "quantization": 4e-10}}]}
+    result = noise_report.build(points, report, BENCH, budget, tmp_path)
+    typical, slow = result["rows"]
+    # a tone of 1e-5 at bin 7 holds 5e-11 V^2, and beside a 0.25 V sine at bin 3 it reads 20 log10(0.5 / 1e-5)
+    assert typical["played_band_v2"] == pytest.approx(5e-11, rel=1e-3)
+    assert typical["input_snr_db"] == pytest.approx(20 * math.log10(0.5 / 1e-5), abs=0.2)
+    assert typical["expected_db"] == pytest.approx(noise_report.combined(82.0, typical["input_snr_db"]))
+    assert typical["budget_db"] == 81.0 and typical["budget_noise_v2"] == 2e-10
+    assert slow["with_db"] is None and "budget_db" not in slow
+    table = noise_report.markdown(result, "report.json", tmp_path)
+    assert "| tt_noise | tt | 27 | 3.3 | 82.00 | 80.00 |" in table and "| ss_noise | ss | 125 | 3.0 | 84.00 | not run |" in table

@@ -28,7 +28,21 @@ def test_the_project_case_file_reads():
     assert cases["analysis"]["settings"] in cases["settings"]
     assert {"tt", "ss", "ff", "sample_1", "sample_2", "sample_3", "dac_swap"} <= set(cases["points"])
     assert [cases["points"][name]["seed"] for name in ("sample_1", "sample_2", "sample_3")] == [1, 2, 3]
-    assert [name for name, point in cases["points"].items() if point.get("noise")] == ["tt_noise", "ss_noise", "ff_noise"]
+    assert [name for name, point in cases["points"].items() if point.get("noise")] == [
+        "tt_noise", "ss_noise", "ff_noise", "tt_noise_1024", "tt_noise_2048", "tt_noise_3072"]
+
+
+def test_a_shift_starts_every_sequence_later():
+    noise = {"sequences": {"white": [0.0, 1.0, 2.0, 3.0], "ota_flicker": [4.0, 5.0, 6.0, 7.0]}, "clocks": 4}
+    moved = runs.shifted(noise, 1)
+    assert moved["sequences"] == {"white": [3.0, 0.0, 1.0, 2.0], "ota_flicker": [7.0, 4.0, 5.0, 6.0]}
+    assert runs.shifted(noise, 5)["sequences"] == moved["sequences"]
+    assert runs.shifted(noise, 0) is noise
+
+
+def test_a_point_without_noise_cannot_shift_it(tmp_path):
+    with pytest.raises(StandinError, match="needs noise"):
+        runs.read_cases(broken(tmp_path, "noise = true\nnoise_shift = 1024", "noise_shift = 1024"))
 
 
 def test_a_point_with_noise_gets_the_sources_in_its_deck(tmp_path, build_file):
@@ -65,6 +79,8 @@ def broken(tmp_path, old, new):
     ("clocks = 4096", "clocks = 0", "clocks"),
     ("[screen]", "[nothing]", r"\[screen\]"),
     ("noise = true", 'noise = "yes"', "not true or false"),
+    ("noise_shift = 1024", "noise_shift = 0", "positive whole number"),
+    ("noise_shift = 1024", "noise_shift = 1024.5", "positive whole number"),
 ])
 def test_a_garbled_case_file_fails(tmp_path, old, new, reason):
     with pytest.raises(StandinError, match=reason):

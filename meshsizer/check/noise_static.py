@@ -18,7 +18,7 @@ from meshsizer.netlist import render
 # the bin width where .noise integrates, 3 % apart for 1/f over the 16 bins of the band, and the
 # sources are the largest over the corners at a temperature, a few percent above the point's own.
 TOLERANCE = 0.15
-SETTINGS = {"warmup": 8, "sample_before": 2e-8, "edge": 1e-10, "tmax": 2.5e-8, "reltol": 1e-6, "vntol": 1e-9,
+SETTINGS = {"warmup": 8, "sample_before": 2e-8, "tmax": 2.5e-8, "reltol": 1e-6, "vntol": 1e-9,
             "points_per_decade": 50}
 
 

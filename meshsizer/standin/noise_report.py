@@ -112,12 +112,12 @@ def cell(value, digits=2, scientific=False):
 def markdown(result, report_path, runs_folder):
     lines = [HEADER.format(report=report_path, runs=runs_folder),
              f"Records of 4096 clocks under the limited copy at the setting {result['settings']}.", "",
-             "| corner | temp (C) | vdd (V) | SNDR without noise (dB) | SNDR with noise (dB) | SNR of the played input (dB) "
+             "| point | corner | temp (C) | vdd (V) | SNDR without noise (dB) | SNDR with noise (dB) | SNR of the played input (dB) "
              "| expected (dB) | gap (dB) | the rest of the record with noise (dB) | played in band (V^2) "
              "| budget's noise (V^2) | budget's SNR (dB) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in result["rows"]:
-        lines.append(f"| {row['corner']} | {row['temp']} | {row['vdd']} | {cell(row['without_db'])} | {cell(row['with_db'])} "
+        lines.append(f"| {row['with']} | {row['corner']} | {row['temp']} | {row['vdd']} | {cell(row['without_db'])} | {cell(row['with_db'])} "
                      f"| {cell(row.get('input_snr_db'))} | {cell(row.get('expected_db'))} | {cell(row.get('gap_db'))} "
                      f"| {cell(row.get('rest_db'))} | {cell(row.get('played_band_v2'), scientific=True)} | {cell(row.get('budget_noise_v2'), scientific=True)} "
                      f"| {cell(row.get('budget_db'))} |")

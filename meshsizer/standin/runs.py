@@ -67,7 +67,11 @@ def read_cases(path):
             raise StandinError(f"{where}: seed = {point['seed']!r} is not a positive whole number")
         if "noise" in point and not isinstance(point["noise"], bool):
             raise StandinError(f"{where}: noise = {point['noise']!r} is not true or false")
-        unknown = set(point) - set(POINT_KEYS) - {"seed", "fault", "noise"}
+        if "noise_shift" in point:
+            shift = point["noise_shift"]
+            if not point.get("noise") or isinstance(shift, bool) or not isinstance(shift, int) or shift < 1:
+                raise StandinError(f"{where}: noise_shift = {shift!r} needs noise and a positive whole number of clocks")
+        unknown = set(point) - set(POINT_KEYS) - {"seed", "fault", "noise", "noise_shift"}
         if unknown:
             raise StandinError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
 
@@ -158,6 +162,16 @@ def clocks_of(clocks, bench):
     return clocks + bench["warmup_clocks"] + 0.5
 
 
+def shifted(noise, clocks):
+    """The noise sources with every sequence started that many clocks later in its period: the same
+    spectra and sums, another draw against the signal and the loop's own noise."""
+    if not clocks:
+        return noise
+    sequences = {name: sequence[-(clocks % len(sequence)):] + sequence[:-(clocks % len(sequence))]
+                 for name, sequence in noise["sequences"].items()}
+    return {**noise, "sequences": sequences}
+
+
 def render_deck(job, output):
     """The sndr testbench of the job's point and settings, standing alone with the kit's model sections."""
     point, settings = job["point"], job["settings"]
@@ -169,7 +183,7 @@ def render_deck(job, output):
     values = {key: settings[key] for key in SETTING_KEYS if key in settings}
     if point.get("noise"):
         try:
-            values["noise"] = render.read_noise(job["noise"])
+            values["noise"] = shifted(render.read_noise(job["noise"]), point.get("noise_shift", 0))
         except render.NetlistError as error:
             raise StandinError(f"point {job['name']}: {error}") from None
     render.bench("sndr", job["sizing"], output, standalone=True,

@@ -11,7 +11,7 @@
 * (build/sizing/noise_sources.json). kT/C of int1 and the OTA's thermal noise share the white
 * sequence, and int2's kT/C reaches the input through (1 - 1/z) / a1.
 {% for name in ('white', 'ktc_int2', 'ota_flicker') %}
-{{ sequence_source(name, noise.sequences[name], b.period_s, clock_edge | default(b.clock_edge_s), clocks) }}
+{{ sequence_source(name, noise.sequences[name], b.period_s, clocks) }}
 {% endfor %}
 Bnoise noise 0 V = sqrt({{ '%.6e' % noise.ktc.ktc_int1 ** 2 }} * {{ kelvin_share }}
 + + {{ by_temperature(top, 'ota_thermal') }} / ({{ cs1 }} + {{ by_temperature(top, 'ota_thermal', 'cin_f') }})) * v(noise_white)

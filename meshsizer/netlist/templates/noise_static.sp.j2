@@ -27,8 +27,8 @@ Rreference reference 0 1k
 * Unity feedback through the sources, so the output follows the played noise in the band. The
 * sources are the OTA's own white and flicker noise as .noise gives them, unsampled, with the
 * testbench's white sequence and weights taken from the largest over the corners at this temperature.
-{{ sequence_source('ota_white', noise.sequences.white, period, edge, warmup + count + 2) }}
-{{ sequence_source('ota_flicker', noise.sequences.ota_flicker, period, edge, warmup + count + 2) }}
+{{ sequence_source('ota_white', noise.sequences.white, period, warmup + count + 2) }}
+{{ sequence_source('ota_flicker', noise.sequences.ota_flicker, period, warmup + count + 2) }}
 Bnoise noise 0 V = sqrt({{ by_temperature(noise.envelope, 'ota_white') }}) * v(noise_ota_white)
 + + sqrt({{ by_temperature(noise.envelope, 'ota_flicker') }}) * v(noise_ota_flicker)
 Bsourcep inp outn V = 0.5 * v(noise)

@@ -41,9 +41,16 @@ sequence, so two runs of a deck see identical samples. ngspice's `trnoise` sourc
 because it does not repeat under a fixed seed.
 
 Sample k is held from the middle of clock k's phase 2 through its phase 1, when int1 samples it.
-The step to the next value is a ramp between two instants at which the CLK source already has
-breakpoints, its repeat point 244 ns after the falling edge and the start of its rising edge. So
-the sources add no breakpoint, and the input switches are open on the ramps.
+The step to the next value is a ramp from 305 to 427 ns after CLK falls, in the middle of phase 2,
+while the input switches are open. The ramp's two ends are breakpoints of their own, and they lie
+61 ns from every corner of the CLK source. A first version put them on the clock's own corners
+(its repeat point and the start of its rising edge) to add no breakpoint. That lost the clock's
+breakpoints: ngspice moves a breakpoint onto a new one that lies just before it, and a clock corner
+moved a few ulps early is no longer seen as reached, so the clock source sets none of its next
+ones. The kit's runs at tt and ss both stopped at exactly clock 2006.5, at the input source's branch,
+with two different sets of sequences, where the decimal times first fell before the clock's own
+(`build/standin/runs/analysis/kit/`, 2026-12-24). `tests/test_noise_sources.py` holds every ramp
+end at least 60 ns from every clock corner.
 
 ### One deck for every corner
 
@@ -103,7 +110,7 @@ single pole at gm / (2π (Cs1 + Cin)) and no load beyond Ci1. `make noise-static
 a second simulation as a cross-simulation row (|ratio - 1| at most 0.3): `.noise` of OTA1 with
 Cs1 and Ci1 in phase 2 and nothing else at its outputs, read at the summing nodes and integrated
 from 1 kHz to 10 GHz. At tt, 27 °C it gives 3.37e-8 V² against 2.53e-8 V² predicted, a ratio of
-0.75, inside the limit but with little to spare. The same deck, run once by hand with its
+0.75, inside the limit but with little to spare. The same deck, run once outside make with its
 spectrum written out at 10 points a decade, shows why. The density at the summing nodes is flat at
 8.1e-16 V²/Hz and falls to a third at 31.6 MHz, a pole at about 23.6 MHz rather than the 19.2 MHz
 of gm / (2π (Cs1 + Cin)). Up to 1 GHz it integrates to 3.05e-8 V², and the tail above 1 GHz, which
