@@ -29,7 +29,7 @@ def test_the_project_case_file_reads():
     assert {"tt", "ss", "ff", "sample_1", "sample_2", "sample_3", "dac_swap"} <= set(cases["points"])
     assert [cases["points"][name]["seed"] for name in ("sample_1", "sample_2", "sample_3")] == [1, 2, 3]
     assert [name for name, point in cases["points"].items() if point.get("noise")] == [
-        "tt_noise", "ss_noise", "ff_noise", "tt_noise_1024", "tt_noise_2048", "tt_noise_3072"]
+        "tt_noise", "ss_noise", "ff_noise", "tt_noise_1024", "tt_noise_2048"]
 
 
 def test_a_shift_starts_every_sequence_later():

@@ -47,9 +47,9 @@ while the input switches are open. The ramp's two ends are breakpoints of their 
 (its repeat point and the start of its rising edge) to add no breakpoint. That lost the clock's
 breakpoints: ngspice moves a breakpoint onto a new one that lies just before it, and a clock corner
 moved a few ulps early is no longer seen as reached, so the clock source sets none of its next
-ones. The kit's runs at tt and ss both stopped at exactly clock 2006.5, at the input source's branch,
-with two different sets of sequences, where the decimal times first fell before the clock's own
-(`build/standin/runs/analysis/kit/`, 2026-12-24). `tests/test_noise_sources.py` holds every ramp
+ones. The kit's runs stopped at exactly clock 2006.5, at the input source's branch, at tt and ss
+with the first sequences and at ss again with the second, where the decimal times first fell
+before the clock's own (the kit's runs of `make sndr-standin`, 2026-12-24, since rerun). `tests/test_noise_sources.py` holds every ramp
 end at least 60 ns from every clock corner.
 
 ### One deck for every corner
