@@ -34,7 +34,10 @@ run costs about 1.5 s per clock, twelve times the budget, so the `sndr` bench ru
 sign-off only. Under an iteration-limited copy of PSP103 every stopped run completes, and the
 project's own analysis of the schematic without noise sources gives 79.0 to 88.6 dB at tt, ss, ff
 and three mismatch samples (`make sndr-standin` of 2026-12-24, `doc/sndr_standin.md`); it counts
-for no row. Every row and part
+for no row. The sndr testbench now carries input-referred noise sources sized from kT/C and the
+OTA's `.noise`, held against `.noise` in a static case (`doc/noise_sources.md`). With them the same
+analysis gives 79.6 to 84.8 dB at tt over three records, 82.3 dB at ss and 82.4 dB at ff, against
+the noise budget's 81.0, 79.9 and 81.8 dB (`make sndr-standin` of 2026-12-24). Every row and part
 that is not met or not built yet is listed in `signoff/pending`, and the test cases that fail
 today are listed in `tests/misses.md`.
 

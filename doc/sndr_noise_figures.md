@@ -2,8 +2,10 @@
 
 Records of 4096 clocks under the limited copy at the setting tmax_20n_reltol_300u.
 
-| corner | temp (C) | vdd (V) | SNDR without noise (dB) | SNDR with noise (dB) | SNR of the played input (dB) | expected (dB) | gap (dB) | the rest of the record with noise (dB) | played in band (V^2) | budget's noise (V^2) | budget's SNR (dB) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 3.3 | 82.94 | 80.59 | 83.00 | 79.96 | 0.62 | 84.28 | 7e-10 | 5.43e-10 | 81.00 |
-| ss | 125 | 3.0 | 85.71 | 78.14 | 81.24 | 79.92 | -1.77 | 81.06 | 1.06e-09 | 8.24e-10 | 79.92 |
-| ff | -40 | 3.6 | 88.61 | 82.03 | 84.51 | 83.08 | -1.05 | 85.64 | 5.03e-10 | 3.73e-10 | 81.81 |
+| point | corner | temp (C) | vdd (V) | SNDR without noise (dB) | SNDR with noise (dB) | SNR of the played input (dB) | expected (dB) | gap (dB) | the rest of the record with noise (dB) | played in band (V^2) | budget's noise (V^2) | budget's SNR (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_noise | tt | 27 | 3.3 | 82.94 | 81.30 | 83.25 | 80.08 | 1.22 | 85.71 | 5.47e-10 | 5.43e-10 | 81.00 |
+| ss_noise | ss | 125 | 3.0 | 85.71 | 82.30 | 81.46 | 80.08 | 2.23 | not run | 8.3e-10 | 8.24e-10 | 79.92 |
+| ff_noise | ff | -40 | 3.6 | 88.61 | 82.36 | 84.73 | 83.24 | -0.88 | 86.11 | 3.91e-10 | 3.73e-10 | 81.81 |
+| tt_noise_1024 | tt | 27 | 3.3 | 82.94 | 84.83 | 88.93 | 81.97 | 2.86 | 86.97 | 5.42e-10 | 5.43e-10 | 81.00 |
+| tt_noise_2048 | tt | 27 | 3.3 | 82.94 | 79.55 | 88.53 | 81.88 | -2.34 | 80.13 | 5.49e-10 | 5.43e-10 | 81.00 |

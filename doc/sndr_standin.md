@@ -159,6 +159,11 @@ second review S4), and it is larger here. So one record's SNDR is a sample, not 
 figure: the 16384-clock record (`meshsizer:unbuilt:sndr-16384`) and the noise sources come first,
 and the lowest figure above, 79.00 dB, is what the rows are read against until then.
 
+The points with the testbench's noise sources (`tt_noise`, `ss_noise`, `ff_noise` and the two
+shifted tt records) are described in `doc/noise_sources.md`, and their figures are in
+`doc/sndr_noise_figures.md`. The kit's tt and ss runs with the sources were stopped for time after
+clock 3027 and 3111, before they could be compared, so the report lists them as not run.
+
 ## The stops under the copy
 
 The plan calls a stop the tool's when the node where its runaway starts holds a defined potential

@@ -10,9 +10,11 @@ Points under the limited copy at the setting tmax_20n_reltol_300u; the kit's run
 | sample_1 | tt | 27 | 3.3 | 4128.5 | 88.09 | 94.6 | 14.34 | 87.47 | 966 | 4128.5 | none | 4096 | 6.19e-10 | 193 | confirmed |
 | sample_2 | tt | 27 | 3.3 | 4128.5 | 79.00 | 83.1 | 12.83 | 87.47 | 990 | 4128.5 | none | 4096 | 5.18e-10 | 253 | confirmed |
 | sample_3 | tt | 27 | 3.3 | 4128.5 | 87.19 | 91.9 | 14.19 | 87.47 | 989 | 3333.5 | vbn | 3301 | 3.68e-11 | 12 | confirmed |
-| tt_noise | tt | 27 | 3.3 | 4128.5 | 80.59 | 88.6 | 13.09 | 87.47 | 997 | 2006.5 | bnoisen#branch | 1974 | 6.96e-10 | 75 | confirmed |
-| ss_noise | ss | 125 | 3.0 | 4128.5 | 78.14 | 85.6 | 12.69 | 87.47 | 971 | 2006.5 | bnoisen#branch | 1974 | -1.75e-10 | 204 | confirmed |
-| ff_noise | ff | -40 | 3.6 | 4128.5 | 82.03 | 88.3 | 13.33 | 87.47 | 1065 | 446.5 | vbn |  |  |  | unconfirmed: 414 clocks are too few, the check needs at least 1024 |
+| tt_noise | tt | 27 | 3.3 | 4128.5 | 81.30 | 88.3 | 13.21 | 87.47 | 1010 |  |  |  |  |  | unconfirmed: build/standin/runs/analysis/kit/tt_noise.bench: not run |
+| ss_noise | ss | 125 | 3.0 | 4128.5 | 82.30 | 89.0 | 13.38 | 87.47 | 983 |  |  |  |  |  | unconfirmed: build/standin/runs/analysis/kit/ss_noise.bench: not run |
+| ff_noise | ff | -40 | 3.6 | 4128.5 | 82.36 | 89.4 | 13.39 | 87.47 | 1077 | 1485.5 | vbn | 1453 | -9.47e-09 | 165 | unconfirmed: outside the limit |
+| tt_noise_1024 | tt | 27 | 3.3 | 4128.5 | 84.83 | 90.0 | 13.80 | 87.47 | 1010 |  |  |  |  |  | unconfirmed: build/standin/runs/analysis/kit/tt_noise_1024.bench: not run |
+| tt_noise_2048 | tt | 27 | 3.3 | 4128.5 | 79.55 | 83.5 | 12.92 | 87.47 | 1009 |  |  |  |  |  | unconfirmed: build/standin/runs/analysis/kit/tt_noise_2048.bench: not run |
 | dac_swap | tt | 27 | 3.3 | 4128.5 | -6.02 | 4.8 | -1.29 | 87.47 | 958 |  |  |  |  |  | not compared (planted fault) |
 
 Step screen under the limited copy, against the reference setting:
