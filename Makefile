@@ -7,6 +7,12 @@ BUILD := build
 TABLES := $(BUILD)/gmid/sg13_hv_nmos.npz $(BUILD)/gmid/sg13_hv_pmos.npz
 MODEL := $(BUILD)/model/dsm2.json
 SIZING := $(BUILD)/sizing/ota.json
+OTA2 := $(BUILD)/sizing/ota2.json
+BIAS_CORNERS := $(BUILD)/sizing/bias_corners.json
+OTA_RANGES := $(BUILD)/sizing/ota_range.json $(BUILD)/sizing/ota2_range.json
+OTA_LOADS := $(BUILD)/sizing/ota_loads.json
+SHORT_LIMITS := signoff/dsm2.limits.toml
+FULL_LIMITS := signoff/dsm2_full.limits.toml
 SWITCH_SWEEP := $(BUILD)/sizing/switch_sweep.json
 OTA_NOISE := $(BUILD)/sizing/ota_noise.json
 NOISE_BUDGET := $(BUILD)/sizing/noise_budget.json
@@ -20,11 +26,11 @@ INTEGRATORS := $(BUILD)/sizing/int1.json $(BUILD)/sizing/int2.json
 MODULATOR := $(BUILD)/sizing/dsm2.json
 LIMITS := signoff/dsm2.limits.toml
 ROWS := signoff/cells.toml
-CELLS := ota comp clkgen dacsel
+CELLS := ota ota2 comp clkgen dacsel
 SCHEMATICS := int1 int2 dsm2
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
 MODULATOR_BENCHES := settle power
-BENCHES := $(BUILD)/benches/ota_ac.sp $(BUILD)/benches/comp_tran.sp $(BUILD)/benches/clkgen_tran.sp \
+BENCHES := $(BUILD)/benches/ota_ac.sp $(BUILD)/benches/ota2_ac.sp $(BUILD)/benches/comp_tran.sp $(BUILD)/benches/clkgen_tran.sp \
   $(MODULATOR_BENCHES:%=$(BUILD)/benches/%.sp) $(BUILD)/benches/sndr.sp
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 
@@ -45,7 +51,7 @@ $(INSTALLED):
 	$(MAKE) install
 
 tables: $(TABLES)
-size: $(SIZING) $(CAPACITORS) $(COMP) $(DACSEL) $(CLKGEN) $(INTEGRATORS) $(MODULATOR) $(NOISE_SOURCES)
+size: $(SIZING) $(OTA2) $(OTA_LOADS) $(CAPACITORS) $(COMP) $(DACSEL) $(CLKGEN) $(INTEGRATORS) $(MODULATOR) $(NOISE_SOURCES)
 netlist: $(NETLISTS) $(BENCHES)
 gds: $(GDS)
 
@@ -66,15 +72,31 @@ charts: $(TABLES) | $(INSTALLED)
 
 model: $(MODEL)
 
-$(MODEL): $(DESIGN) $(wildcard meshsizer/dsm/*.py) | $(INSTALLED)
-	$(PYTHON) -m meshsizer.dsm.scaling $(DESIGN) $@
+$(MODEL): $(DESIGN) $(OTA_RANGES) $(wildcard meshsizer/dsm/*.py) | $(INSTALLED)
+	$(PYTHON) -m meshsizer.dsm.scaling $(DESIGN) $@ --range1 $(BUILD)/sizing/ota_range.json --range2 $(BUILD)/sizing/ota2_range.json
 
 # needs the plot extra (matplotlib)
 model-plot: $(MODEL) | $(INSTALLED)
 	$(PYTHON) -m meshsizer.dsm.plot $(MODEL) doc/model/spectrum.png
 
-$(SIZING): $(DESIGN) $(TABLES) meshsizer/size/ota.py | $(INSTALLED)
-	$(PYTHON) -m meshsizer.size.ota $(DESIGN) $(BUILD)/gmid $@
+# bias current of each candidate reference at every corner, relative to tt
+$(BIAS_CORNERS): $(DESIGN) $(SHORT_LIMITS) $(FULL_LIMITS) $(TABLES) meshsizer/size/bias_corners.py meshsizer/kit.py | $(INSTALLED)
+	$(PYTHON) -m meshsizer.size.bias_corners $(DESIGN) $(SHORT_LIMITS) $(FULL_LIMITS) $(BUILD)/gmid $@
+
+$(SIZING): $(DESIGN) $(TABLES) $(BIAS_CORNERS) meshsizer/size/ota.py | $(INSTALLED)
+	$(PYTHON) -m meshsizer.size.ota $(DESIGN) $(BUILD)/gmid $@ --stage int1 --bias $(BIAS_CORNERS)
+
+$(OTA2): $(DESIGN) $(TABLES) $(BIAS_CORNERS) meshsizer/size/ota.py | $(INSTALLED)
+	$(PYTHON) -m meshsizer.size.ota $(DESIGN) $(BUILD)/gmid $@ --stage int2 --bias $(BIAS_CORNERS)
+
+# each OTA's output range at the worst corner, which the coefficient scaling takes as its allowed swing
+$(BUILD)/sizing/%_range.json: $(BUILD)/sizing/%.json $(BUILD)/netlist/%.spice $(BIAS_CORNERS) meshsizer/size/ota_range.py \
+  meshsizer/size/templates/ota_range.sp.j2 | $(INSTALLED)
+	$(PYTHON) -m meshsizer.size.ota_range $(DESIGN) $< $(BUILD)/netlist/$*.spice $(BIAS_CORNERS) $@ --runs $(BUILD)/runs/$*_range
+
+# The OTAs are sized before the capacitors, so the loads they were sized for are held here.
+$(OTA_LOADS): $(DESIGN) $(MODEL) $(CAPACITORS) $(SIZING) $(OTA2) meshsizer/size/ota_loads.py | $(INSTALLED)
+	$(PYTHON) -m meshsizer.size.ota_loads $(DESIGN) $(MODEL) $(CAPACITORS) $(SIZING) $(OTA2) $@
 
 $(SWITCH_SWEEP): $(DESIGN) meshsizer/size/switch_sweep.py meshsizer/size/templates/switch_sweep.sp.j2 | $(INSTALLED)
 	$(PYTHON) -m meshsizer.size.switch_sweep $(DESIGN) $@ --runs $(BUILD)/runs/switches
@@ -97,8 +119,8 @@ $(NOISE_SOURCES): $(DESIGN) $(CAPACITORS) $(MODULATOR) $(SIZING) $(BUILD)/netlis
 $(LOGIC_SWEEP): $(DESIGN) meshsizer/size/logic_sweep.py meshsizer/size/templates/logic_sweep.sp.j2 | $(INSTALLED)
 	$(PYTHON) -m meshsizer.size.logic_sweep $(DESIGN) $@ --runs $(BUILD)/runs/logic
 
-$(COMP): $(DESIGN) $(ROWS) $(MODEL) $(CAPACITORS) $(SIZING) $(LOGIC_SWEEP) $(TABLES) meshsizer/size/comparator.py meshsizer/size/stages.py | $(INSTALLED)
-	$(PYTHON) -m meshsizer.size.comparator $(DESIGN) $(ROWS) $(MODEL) $(CAPACITORS) $(SIZING) $(LOGIC_SWEEP) $(BUILD)/gmid $@
+$(COMP): $(DESIGN) $(ROWS) $(MODEL) $(CAPACITORS) $(OTA2) $(LOGIC_SWEEP) $(TABLES) meshsizer/size/comparator.py meshsizer/size/stages.py | $(INSTALLED)
+	$(PYTHON) -m meshsizer.size.comparator $(DESIGN) $(ROWS) $(MODEL) $(CAPACITORS) $(OTA2) $(LOGIC_SWEEP) $(BUILD)/gmid $@
 
 $(DACSEL): $(DESIGN) $(CAPACITORS) $(LOGIC_SWEEP) meshsizer/size/dacsel.py meshsizer/size/stages.py | $(INSTALLED)
 	$(PYTHON) -m meshsizer.size.dacsel $(DESIGN) $(CAPACITORS) $(LOGIC_SWEEP) $@
@@ -106,18 +128,24 @@ $(DACSEL): $(DESIGN) $(CAPACITORS) $(LOGIC_SWEEP) meshsizer/size/dacsel.py meshs
 $(CLKGEN): $(DESIGN) $(ROWS) $(CAPACITORS) $(COMP) $(DACSEL) $(LOGIC_SWEEP) $(TABLES) meshsizer/size/clkgen.py meshsizer/size/stages.py | $(INSTALLED)
 	$(PYTHON) -m meshsizer.size.clkgen $(DESIGN) $(ROWS) $(CAPACITORS) $(COMP) $(DACSEL) $(LOGIC_SWEEP) $(BUILD)/gmid $@
 
-$(INTEGRATORS) &: $(DESIGN) $(CAPACITORS) $(SIZING) meshsizer/size/integrators.py | $(INSTALLED)
-	$(PYTHON) -m meshsizer.size.integrators $(DESIGN) $(CAPACITORS) $(SIZING) $(BUILD)/sizing
+$(INTEGRATORS) &: $(DESIGN) $(CAPACITORS) $(SIZING) $(OTA2) $(OTA_LOADS) meshsizer/size/integrators.py | $(INSTALLED)
+	$(PYTHON) -m meshsizer.size.integrators $(DESIGN) $(CAPACITORS) $(SIZING) $(OTA2) $(OTA_LOADS) $(BUILD)/sizing
 
-$(MODULATOR): $(DESIGN) $(LIMITS) $(MODEL) $(SIZING) $(INTEGRATORS) $(COMP) $(CLKGEN) $(DACSEL) meshsizer/size/modulator.py | $(INSTALLED)
+$(MODULATOR): $(DESIGN) $(LIMITS) $(MODEL) $(SIZING) $(OTA2) $(INTEGRATORS) $(COMP) $(CLKGEN) $(DACSEL) meshsizer/size/modulator.py | $(INSTALLED)
 	$(PYTHON) -m meshsizer.size.modulator $(DESIGN) $(LIMITS) $(MODEL) $(BUILD)/sizing $@
 
 $(BUILD)/netlist/int1.spice $(BUILD)/netlist/int2.spice: meshsizer/netlist/templates/integrator.spice.j2
+
+$(BUILD)/netlist/ota2.spice: $(OTA2) meshsizer/netlist/templates/ota.spice.j2 | $(INSTALLED)
+	$(PYTHON) -m meshsizer.netlist.render $< $@
 
 $(BUILD)/netlist/%.spice: $(BUILD)/sizing/%.json meshsizer/netlist/templates/%.spice.j2 | $(INSTALLED)
 	$(PYTHON) -m meshsizer.netlist.render $< $@
 
 $(BUILD)/benches/ota_ac.sp: $(SIZING) meshsizer/netlist/templates/ota_ac.sp.j2 | $(INSTALLED)
+	$(PYTHON) -m meshsizer.netlist.render $< $@ --bench ota_ac
+
+$(BUILD)/benches/ota2_ac.sp: $(OTA2) meshsizer/netlist/templates/ota_ac.sp.j2 | $(INSTALLED)
 	$(PYTHON) -m meshsizer.netlist.render $< $@ --bench ota_ac
 
 $(BUILD)/benches/comp_tran.sp: $(COMP) meshsizer/netlist/templates/comp_tran.sp.j2 | $(INSTALLED)
@@ -136,6 +164,10 @@ $(BUILD)/benches/sndr.sp: $(MODULATOR) $(NOISE_SOURCES) meshsizer/netlist/templa
 
 $(BUILD)/gds/%.gds: $(BUILD)/sizing/%.json $(wildcard meshsizer/layout/*.py) | $(INSTALLED)
 	$(PYTHON) -m meshsizer.layout.$* $< $@
+
+# both OTAs share one floorplan
+$(BUILD)/gds/ota2.gds: $(OTA2) $(wildcard meshsizer/layout/*.py) | $(INSTALLED)
+	$(PYTHON) -m meshsizer.layout.ota $< $@
 
 # the sndr testbench's OTA sources played into the OTA in unity feedback, against .noise
 noise-static: $(NOISE_SOURCES) $(SIZING) $(BUILD)/netlist/ota.spice | $(INSTALLED)

@@ -103,3 +103,52 @@ def mim_perimeter(name="ihp-sg13g2"):
 def mim_capacitance(side_um, cap="typ", name="ihp-sg13g2"):
     """Capacitance of a square cap_cmim of the given side."""
     return mim_density(cap, name) * side_um**2 + mim_perimeter(name) * 4 * side_um
+
+
+@functools.cache
+def rppd_sheet(res="typ", name="ihp-sg13g2"):
+    """Sheet resistance of rppd in ohm/sq at a passive corner, read from the kit's corner library."""
+    if res not in ("typ", "bcs", "wcs"):
+        raise KitError(f"unknown passive corner '{res}': expected typ, bcs or wcs")
+    path = model_dir(name) / "cornerRES.lib"
+    if not path.is_file():
+        raise KitError(f"{path} is missing")
+    section = None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].upper() == ".LIB":
+            section = words[1]
+        match = re.match(r"\s*\.param\s+rsh_rppd\s*=\s*(\S+)", line, re.I)
+        if match and section == f"res_{res}":
+            try:
+                return float(match.group(1))
+            except ValueError:
+                raise KitError(f"{path}: cannot read rsh_rppd '{match.group(1)}' of res_{res}") from None
+    raise KitError(f"{path} has no rsh_rppd in section res_{res}")
+
+
+@functools.cache
+def rppd_temperature(name="ihp-sg13g2"):
+    """First- and second-order temperature coefficients of rppd, (tc1 in 1/K, tc2 in 1/K^2)."""
+    path = model_dir(name) / "resistors_mod.lib"
+    if not path.is_file():
+        raise KitError(f"{path} is missing")
+    card = re.search(r"^\.model\s+res_rppd\s+r3_cmc\s*\n((?:\s*\+.*\n?)*)", path.read_text(), re.I | re.M)
+    if card is None:
+        raise KitError(f"{path} has no model res_rppd")
+    coefficients = []
+    for key in ("tc1", "tc2"):
+        found = re.search(rf"^\s*\+\s*{key}\s*=\s*(\S+)", card.group(1), re.I | re.M)
+        try:
+            coefficients.append(float(found.group(1)))
+        except (AttributeError, ValueError):
+            raise KitError(f"{path}: cannot read {key} of model res_rppd") from None
+    return tuple(coefficients)
+
+
+def rppd_sheet_at(temp, res="typ", name="ihp-sg13g2"):
+    """Sheet resistance of rppd in ohm/sq at a passive corner and temperature in C."""
+    tc1, tc2 = rppd_temperature(name)
+    # the coefficients are taken about 27 C, the model's nominal temperature
+    delta = temp - 27
+    return rppd_sheet(res, name) * (1 + tc1 * delta + tc2 * delta**2)

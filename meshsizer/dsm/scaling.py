@@ -6,11 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from meshsizer import spec
+from meshsizer import sizing_file, spec
 from meshsizer.dsm import fft, model
 
 MODEL_KEYS = ("clocks", "warmup", "signal_bin", "amplitude_step_db", "lowest_dbfs", "dither_rms",
-              "overload_drop_db", "output_range_v", "swing_margin", "swing_clocks", "swing_bins", "swing_phases",
+              "overload_drop_db", "swing_margin", "swing_clocks", "swing_bins", "swing_phases",
               "swing_span_db", "a1", "a2", "seed")
 
 
@@ -94,6 +94,15 @@ def stable_limit(rows, drop_db):
     return stable["dbfs"]
 
 
+def read_range(path):
+    """The measured differential output range of one OTA, in volts."""
+    data = sizing_file.read_json(path, ("range_v",), ScalingError)
+    value = data["range_v"]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 10:
+        raise ScalingError(f"{path}: range_v must be a positive number of volts, got {value!r}")
+    return float(value)
+
+
 def check_swing(rows, stable_dbfs, allowed, which):
     peak = max(row[which] for row in rows if row["dbfs"] <= stable_dbfs)
     if peak > allowed:
@@ -101,15 +110,15 @@ def check_swing(rows, stable_dbfs, allowed, which):
     return peak
 
 
-def choose(targets):
-    """The largest a1, then a2, whose swings fit, from one sweep of the unscaled loop.
+def choose(targets, ranges):
+    """The largest a1, then a2, whose swings fit their OTAs' measured ranges, from one sweep of the unscaled loop.
 
     With b2 = 2 a1 the states scale exactly as v1 = a1 w1 and v2 = a1 a2 w2, where w1 and w2 are
     the states of the loop with a1 = a2 = 1, and the bitstream does not change. So the candidates
     are judged from one sweep, and the chosen one is swept again to confirm it.
     """
     settings = targets["model"]
-    allowed = settings["output_range_v"] * (1 - settings["swing_margin"])
+    allowed = {stage: ranges[stage] * (1 - settings["swing_margin"]) for stage in ("int1", "int2")}
     unscaled = loop_for(1.0, 1.0, targets)
     stable = stable_limit(sweep(unscaled, targets), settings["overload_drop_db"])
     cases = swings(unscaled, targets, stable)
@@ -119,10 +128,10 @@ def choose(targets):
     rejected = []
     for a1 in settings["a1"]:
         for a2 in settings["a2"]:
-            if a1 * w1 > allowed:
+            if a1 * w1 > allowed["int1"]:
                 rejected.append(f"a1 = {a1}, a2 = {a2}: int1 reaches {a1 * w1:.3f} V")
                 continue
-            if a1 * a2 * w2 > allowed:
+            if a1 * a2 * w2 > allowed["int2"]:
                 rejected.append(f"a1 = {a1}, a2 = {a2}: int2 reaches {a1 * a2 * w2:.3f} V")
                 continue
 
@@ -131,8 +140,8 @@ def choose(targets):
             if stable_limit(levels, settings["overload_drop_db"]) != stable:
                 raise ScalingError(f"a1 = {a1}, a2 = {a2} overloads at another level than the unscaled loop")
             checked = swings(loop, targets, stable)
-            v1 = check_swing(checked, stable, allowed, "v1_peak")
-            v2 = check_swing(checked, stable, allowed, "v2_peak")
+            v1 = check_swing(checked, stable, allowed["int1"], "v1_peak")
+            v2 = check_swing(checked, stable, allowed["int2"], "v2_peak")
             at_level = min(levels, key=lambda row: abs(row["dbfs"] + 6))
             return {
                 "coefficients": {"a1": a1, "b1": 1.0, "a2": a2, "b2": 2 * a1},
@@ -140,6 +149,7 @@ def choose(targets):
                 "stable_dbfs": stable,
                 "stable_amplitude_v": loop.reference * 10 ** (stable / 20),
                 "peak_swing_v": {"int1": v1, "int2": v2},
+                "output_range_v": dict(ranges),
                 "allowed_swing_v": allowed,
                 "swing_at_minus_6_dbfs_v": {"int1": at_level["v1_peak"], "int2": at_level["v2_peak"]},
                 "sqnr_at_minus_6_dbfs_db": at_level["sqnr_db"],
@@ -154,13 +164,19 @@ def main():
     parser = argparse.ArgumentParser(description="scale the modulator's integrator coefficients")
     parser.add_argument("design")
     parser.add_argument("output")
+    parser.add_argument("--range1", required=True, help="int1's OTA output range, build/sizing/ota_range.json")
+    parser.add_argument("--range2", required=True, help="int2's OTA output range, build/sizing/ota2_range.json")
     args = parser.parse_args()
     try:
-        result = choose(read_targets(args.design))
+        ranges = {"int1": read_range(args.range1), "int2": read_range(args.range2)}
+        result = choose(read_targets(args.design), ranges)
     except ScalingError as error:
         raise SystemExit(f"scaling: {error}")
-    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.output).write_text(json.dumps(result, indent=2) + "\n")
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_suffix(".part")
+    partial.write_text(json.dumps(result, indent=2) + "\n")
+    partial.replace(output)
     c = result["coefficients"]
     print(f"a1 = {c['a1']}, a2 = {c['a2']}, b2 = {c['b2']:.4f}; stable to {result['stable_dbfs']} dBFS; "
           f"peak swings {result['peak_swing_v']['int1']:.3f} and {result['peak_swing_v']['int2']:.3f} V")

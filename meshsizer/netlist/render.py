@@ -45,7 +45,8 @@ def fill(template, source, **values):
 
 def cell(sizing_path, output):
     sizing = read_sizing(sizing_path)
-    text = fill(f"{sizing['cell']}.spice.j2", sizing_path, **sizing)
+    # cells of one kind, such as both OTAs, share a template
+    text = fill(f"{sizing.get('template', sizing['cell'])}.spice.j2", sizing_path, **sizing)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(text)
     return output

@@ -109,7 +109,7 @@ def ota_pins(ota_ports):
     return [OTA_NETS.get(pin, pin) for pin in ota_ports]
 
 
-def size(targets, capacitors, ota_ports, cell):
+def size(targets, capacitors, ota, cell):
     settings = targets["integrators"]
     builder = Builder(targets, capacitors)
     {"int1": int1, "int2": int2}[cell](builder, capacitors["units_per_side"])
@@ -119,7 +119,7 @@ def size(targets, capacitors, ota_ports, cell):
         "ports": PORTS[cell],
         "devices": builder.devices,
         "capacitors": builder.capacitors,
-        "ota": {"name": "XOTA", "pins": ota_pins(ota_ports)},
+        "ota": {"name": "XOTA", "cell": ota["cell"], "pins": ota_pins(ota["ports"])},
         "coefficients": capacitors["coefficients"],
     }
 
@@ -128,18 +128,22 @@ def main():
     parser = argparse.ArgumentParser(description="size both integrators from the capacitor sizing")
     parser.add_argument("design")
     parser.add_argument("capacitors")
-    parser.add_argument("ota")
+    parser.add_argument("ota1")
+    parser.add_argument("ota2")
+    parser.add_argument("loads", help="the OTA load check, which must have passed")
     parser.add_argument("output_folder")
     args = parser.parse_args()
     targets = spec.load(args.design, REQUIRED)
     capacitors = sizing_file.read_json(args.capacitors, ("unit", "units_per_side", "switches", "coefficients"), SizingError)
-    ota_ports = sizing_file.read_json(args.ota, ("ports",), SizingError)["ports"]
+    otas = {cell: sizing_file.read_json(path, ("ports", "cell"), SizingError)
+            for cell, path in (("int1", args.ota1), ("int2", args.ota2))}
+    sizing_file.read_json(args.loads, ("real", "rows"), SizingError)
     for cell in ("int1", "int2"):
-        sizing = size(targets, capacitors, ota_ports, cell)
+        sizing = size(targets, capacitors, otas[cell], cell)
         path = Path(args.output_folder) / f"{cell}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(sizing, indent=1) + "\n")
-        print(f"{cell}: {len(sizing['devices'])} MOSFETs and the OTA's 20, {len(sizing['capacitors'])} cap_cmim units")
+        print(f"{cell}: {len(sizing['devices'])} MOSFETs and its OTA's, {len(sizing['capacitors'])} cap_cmim units")
 
 
 if __name__ == "__main__":

@@ -63,7 +63,6 @@ def bench_values(targets, cells, limits):
     clock = targets["clock"]["frequency_hz"]
     references = targets["references"]
     span = references["vrefp"] - references["vrefn"]
-    ota = cells["ota"]
     amplitude = span * 10 ** (settings["level_dbfs"] / 20) / 2
 
     # Two runs of the bench may differ in their in-band residual power by this much: the
@@ -86,7 +85,7 @@ def bench_values(targets, cells, limits):
         "power_clocks": settings["power_clocks"],
         "power_warmup_clocks": settings["power_warmup_clocks"],
         # each OTA sinks its own bias current into the shared VBN pin
-        "vbn_current_a": 2 * ota["bias"]["ibias_a"],
+        "vbn_current_a": cells["ota"]["bias"]["ibias_a"] + cells["ota2"]["bias"]["ibias_a"],
         "cmc_start_v": settings["cmc_start_v"],
         "clock_edge_s": settings["clock_edge_s"],
         "reltol": settings["reltol"],
@@ -128,12 +127,12 @@ def main():
     targets = spec.load(args.design, REQUIRED)
     folder = Path(args.sizing_folder)
     cells = {cell: sizing_file.read_json(folder / f"{cell}.json", ("ports",), SizingError)
-             for cell in ("ota", "int1", "int2", "comp", "clkgen", "dacsel")}
+             for cell in ("ota", "ota2", "int1", "int2", "comp", "clkgen", "dacsel")}
     model = sizing_file.read_json(args.model, ("stable_amplitude_v", "peak_swing_v"), SizingError)
     sizing = size(targets, cells, spec.limits(args.limits), model)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(json.dumps(sizing, indent=1) + "\n")
-    count = sum(len(cells[cell]["devices"]) for _, cell, _ in INSTANCES) + 2 * len(cells["ota"]["devices"])
+    count = sum(len(cells[cell]["devices"]) for _, cell, _ in INSTANCES) + len(cells["ota"]["devices"]) + len(cells["ota2"]["devices"])
     print(f"dsm2: {count} MOSFETs in {len(INSTANCES)} instances")
 
 

@@ -1,16 +1,22 @@
-"""Sizing of the integrator OTA, a folded cascode with a PMOS input pair, from the gm/ID tables."""
+"""Sizing of the integrator OTAs, folded cascodes with a PMOS input pair, from the gm/ID tables."""
 
 import argparse
 import json
 import math
+import os
 from pathlib import Path
 
 from scipy.optimize import brentq
 
-from meshsizer import spec
+from meshsizer import sizing_file, spec
 from meshsizer.gmid.lookup import load_devices
 
 CORNER, TEMP = "tt", 27
+
+# each integrator's OTA and the cell it becomes
+CELLS = {"int1": "ota", "int2": "ota2"}
+STAGE_KEYS = ("load_cap_f", "feedback_factor", "step_v", "settle_accuracy", "nonoverlap_s", "min_gain_db",
+              "gain_margin_db", "gate_area_um2")
 
 
 class SizingError(RuntimeError):
@@ -24,21 +30,62 @@ def fingers(width_um, finger_max_um):
     return count, round(finger * count, 2)
 
 
-def settling_tail(targets, gm_id, beta):
-    """Tail current that slews the full-scale step and settles linearly within the budget at the slow bias."""
-    stage = targets["int1"]
+def read_stage(targets, name, path="design"):
+    """The integrator's targets that its OTA is sized from, checked for type and sign."""
+    stage = targets.get(name)
+    if not isinstance(stage, dict):
+        raise SizingError(f"{path} has no [{name}] table")
+    for key in STAGE_KEYS:
+        value = stage.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SizingError(f"{path}: {name}.{key} must be a number, got {value!r}")
+        if value <= 0:
+            raise SizingError(f"{path}: {name}.{key} must be positive, got {value}")
+    if stage["feedback_factor"] > 1 or stage["settle_accuracy"] >= 1:
+        raise SizingError(f"{path}: {name}.feedback_factor must be at most 1 and settle_accuracy under 1")
+    return stage
+
+
+def read_bias(path):
+    """Lowest, typical and highest bias current of the chosen reference, relative to tt, from the corner prediction."""
+    data = sizing_file.read_json(path, ("chosen", "references"), SizingError)
+    chosen = data["chosen"]
+    reference = data["references"].get(chosen) if isinstance(data["references"], dict) else None
+    if not isinstance(reference, dict):
+        raise SizingError(f"{path}: the chosen reference '{chosen}' has no prediction")
+    ratios = {}
+    for key in ("lowest", "highest"):
+        entry = reference.get(key)
+        ratio = entry.get("ratio") if isinstance(entry, dict) else None
+        if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not 0 < ratio < 100:
+            raise SizingError(f"{path}: {chosen}.{key}.ratio must be a positive number, got {ratio!r}")
+        ratios[key] = float(ratio)
+    if ratios["lowest"] > 1 or ratios["highest"] < 1:
+        raise SizingError(f"{path}: {chosen} must hold tt between its lowest ({ratios['lowest']}) "
+                          f"and highest ({ratios['highest']}) ratio")
+    return {"reference": chosen, **ratios}
+
+
+def settling_tail(targets, stage_name, gm_id, lowest):
+    """Tail current that slews the full-scale step and settles linearly within the budget at the lowest bias."""
+    stage = targets[stage_name]
     load = stage["load_cap_f"]
-    step = stage["coefficient"] * 2 * (targets["references"]["vrefp"] - targets["references"]["vrefn"])
+    step = stage["step_v"]
+    beta = stage["feedback_factor"]
     budget = targets["ota"]["settle_share"] * targets["derived"]["half_period_s"] - stage["nonoverlap_s"]
-    ratio = stage["slow_bias_ratio"]
+    if budget <= 0:
+        raise SizingError(f"{stage_name}: the non-overlap gap leaves no time to settle")
 
     # The pair leaves slewing once its input is within ID/gm of balance, so the linear range
     # at the output is 2/(gm/ID beta), whatever the current. gm is taken to fall with the
-    # current, which is what a constant-gm bias does in weak inversion.
+    # current, which holds in weak inversion and is pessimistic above it.
     linear = 2 / (gm_id * beta)
-    slewing = max(step - linear, 0) * load / ratio
-    linear_time = 2 * load * math.log(linear / (stage["settle_accuracy"] * step)) / (beta * gm_id * ratio)
-    return (slewing + linear_time) / budget, {"step_v": step, "budget_s": budget, "linear_range_v": linear}
+    slewing = max(step - linear, 0) * load / lowest
+    start = min(linear, step)
+    linear_time = 2 * load * math.log(start / (stage["settle_accuracy"] * step)) / (beta * gm_id * lowest)
+    tail = (slewing + linear_time) / budget
+    slew_time = max(step - linear, 0) * load / (tail * lowest)
+    return tail, {"step_v": step, "budget_s": budget, "linear_range_v": linear, "slew_time_lowest_s": slew_time}
 
 
 def stacked_diode_width(table, current, voltage, length):
@@ -56,10 +103,11 @@ def stacked_diode_width(table, current, voltage, length):
     return brentq(excess, low, high, xtol=1e-3)
 
 
-def size(targets, tables):
+def size(targets, tables, stage_name="int1", bias=None):
     nmos, pmos = tables["nmos"], tables["pmos"]
     ota = targets["ota"]
-    stage = targets["int1"]
+    stage = read_stage(targets, stage_name)
+    bias = bias or {"reference": "ideal", "lowest": 1.0, "highest": 1.0}
     vdd_low = targets["supply"]["vdd_min"]
     vdd = targets["supply"]["vdd_typ"]
     vcm = targets["supply"]["vcm"]
@@ -68,7 +116,7 @@ def size(targets, tables):
     beta = stage["feedback_factor"]
 
     # tail from slewing and settling at the slow bias
-    tail, settle_terms = settling_tail(targets, ota["input_gm_id"], beta)
+    tail, settle_terms = settling_tail(targets, stage_name, ota["input_gm_id"], bias["lowest"])
     half = tail / 2
     cascode = ota["cascode_ratio"] * tail
     sink = half + cascode
@@ -136,6 +184,11 @@ def size(targets, tables):
     up = devices["source"]["gds"] * pcascode["gds"] / (pcascode["gm"] + pcascode["gmb"])
     gain = gm1 / (down + up)
     ugf = gm1 / (2 * math.pi * stage["load_cap_f"])
+    gain_db = 20 * math.log10(gain)
+    if gain_db < stage["min_gain_db"] + stage["gain_margin_db"]:
+        raise SizingError(f"{stage_name}: predicted gain {gain_db:.1f} dB is under {stage['min_gain_db']} dB "
+                          f"plus the {stage['gain_margin_db']} dB margin")
+    input_cap = pair_width * pmos.at_gm_id("cgg_w", pair_gm_id, CORNER, TEMP, pair_length, pair_vds, pair_vsb)
 
     # Differential input noise of the pair, sinks and sources, whose drain noise per width at their
     # current density the tables hold. The cascodes' noise is degenerated by the fold and left out.
@@ -187,7 +240,9 @@ def size(targets, tables):
 
     supply_current = tail + 2 * cascode + 4 * ibias
     return {
-        "cell": "ota",
+        "cell": CELLS[stage_name],
+        "template": "ota",
+        "stage": stage_name,
         "ports": ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "CMC", "VBN"],
         "devices": netlist,
         "matched": [["M1", "M2"], ["M3", "M4"], ["M5", "M6"], ["M7", "M8"], ["M9", "M10"]],
@@ -203,12 +258,16 @@ def size(targets, tables):
             "pcascode_gate_from_vdd_v": pcascode_gate,
             **settle_terms,
         },
+        "bias_ratio": bias,
         "predicted": {
             "corner": CORNER,
             "temp_c": TEMP,
+            "current_lowest_a": supply_current * bias["lowest"],
+            "current_highest_a": supply_current * bias["highest"],
             "gm_s": gm1,
             "ugf_hz": ugf,
-            "gain_db": 20 * math.log10(gain),
+            "gain_db": gain_db,
+            "input_cap_f": input_cap,
             "current_a": supply_current,
             "input_noise_low_v2_hz": input_noise("noise_low_w"),
             "input_noise_low_hz": targets["gmid"]["noise_low_hz"],
@@ -218,27 +277,40 @@ def size(targets, tables):
     }
 
 
-def write(design_path, tables_folder, output):
+def write(design_path, tables_folder, output, stage_name="int1", bias_path=None):
     targets = spec.load(design_path)
     tables = load_devices(tables_folder, targets["kit"])
-    sizing = size(targets, tables)
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    Path(output).write_text(json.dumps(sizing, indent=2) + "\n")
+    bias = read_bias(bias_path) if bias_path else None
+    try:
+        sizing = size(targets, tables, stage_name, bias)
+    except SizingError as error:
+        raise SizingError(f"{design_path}: {error}") from None
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_suffix(".part")
+    partial.write_text(json.dumps(sizing, indent=2) + "\n")
+    os.replace(partial, output)
     return sizing
 
 
 def main():
-    parser = argparse.ArgumentParser(description="size the integrator OTA")
+    parser = argparse.ArgumentParser(description="size an integrator's OTA")
     parser.add_argument("design")
     parser.add_argument("tables")
     parser.add_argument("output")
+    parser.add_argument("--stage", choices=sorted(CELLS), default="int1")
+    parser.add_argument("--bias", help="the bias corner prediction, build/sizing/bias_corners.json")
     args = parser.parse_args()
-    sizing = write(args.design, args.tables, args.output)
+    try:
+        sizing = write(args.design, args.tables, args.output, args.stage, args.bias)
+    except (SizingError, spec.SpecError) as error:
+        raise SystemExit(f"{CELLS[args.stage]}: {error}")
     predicted = sizing["predicted"]
     print(
-        f"ota: tail {sizing['operating_point']['tail_a'] * 1e6:.2f} uA, gm {predicted['gm_s'] * 1e6:.1f} uS, "
+        f"{sizing['cell']}: tail {sizing['operating_point']['tail_a'] * 1e6:.2f} uA, gm {predicted['gm_s'] * 1e6:.1f} uS, "
         f"ugf {predicted['ugf_hz'] / 1e6:.2f} MHz, gain {predicted['gain_db']:.1f} dB, "
-        f"current {predicted['current_a'] * 1e6:.1f} uA"
+        f"current {predicted['current_a'] * 1e6:.1f} uA ({predicted['current_lowest_a'] * 1e6:.1f} to "
+        f"{predicted['current_highest_a'] * 1e6:.1f} uA over the {sizing['bias_ratio']['reference']} bias)"
     )
 
 

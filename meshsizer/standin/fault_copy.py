@@ -12,7 +12,7 @@ from pathlib import Path
 
 # what make would otherwise rebuild from the start: the gm/ID tables and the installed stamp
 KEPT = ("build/gmid", "build/model", "build/sizing", "build/netlist", "build/installed.stamp")
-TARGETS = ("build/netlist/ota.spice", "build/netlist/int1.spice", "build/netlist/int2.spice",
+TARGETS = ("build/netlist/ota.spice", "build/netlist/ota2.spice", "build/netlist/int1.spice", "build/netlist/int2.spice",
            "build/netlist/comp.spice", "build/netlist/clkgen.spice", "build/netlist/dacsel.spice",
            "build/netlist/dsm2.spice")
 

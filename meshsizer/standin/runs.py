@@ -22,7 +22,7 @@ from meshsizer.netlist import render
 from meshsizer.standin import cost
 
 MODELS = ("kit", "limited")
-CELLS = ("ota", "int1", "int2", "comp", "clkgen", "dacsel", "dsm2")
+CELLS = ("ota", "ota2", "int1", "int2", "comp", "clkgen", "dacsel", "dsm2")
 PASSIVES = {"tt": "typ", "ss": "bcs", "ff": "wcs", "sf": "typ", "fs": "typ"}
 POINT_KEYS = {"corner": str, "temp": (int, float), "vdd": (int, float)}
 SETTING_KEYS = {"tmax": float, "reltol": float}

@@ -17,7 +17,7 @@ from meshsizer.standin.runs import model_lines
 
 ROOT = Path(__file__).resolve().parents[2]
 SIZING = ROOT / "build/sizing/dsm2.json"
-CELLS = ("ota", "int1", "int2", "comp", "clkgen", "dacsel", "dsm2")
+CELLS = ("ota", "ota2", "int1", "int2", "comp", "clkgen", "dacsel", "dsm2")
 OUTPUT = ROOT / "build/study/simulation_cost/dsm2"
 
 # name: corner, temperature, supply, clocks after the warm-up, and the bench settings changed

@@ -1,4 +1,4 @@
-ota_ac: open-loop differential gain of the integrator OTA with the int1 load
+ota_ac: open-loop differential gain of {{ sizing.cell }} with its integrator's load
 * written by meshsizer.netlist from {{ source }}
 {% if standalone -%}
 {{ models }}
@@ -30,7 +30,7 @@ Bcmfb cmc 0 V = v(vbn) + (v(outp) + v(outn)) / 2 - v(vcm)
 
 Cloadp outp 0 {cload}
 Cloadn outn 0 {cload}
-Xdut vdd vss inp inn outp outn cmc vbn ota
+Xdut vdd vss inp inn outp outn cmc vbn {{ sizing.cell }}
 
 .control
 set num_threads=1
