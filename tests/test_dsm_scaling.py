@@ -30,11 +30,55 @@ def test_overload_is_the_first_fall_past_the_drop():
         scaling.stable_limit([], 10)
 
 
-def test_design_targets_scale_to_quarter_coefficients():
-    result = scaling.choose(scaling.read_targets("design/dsm2.toml"))
-    assert result["coefficients"] == {"a1": 0.1667, "b1": 1.0, "a2": 0.125, "b2": 0.3334}
+@pytest.fixture(scope="module")
+def targets():
+    return scaling.read_targets("design/dsm2.toml")
+
+
+def test_measured_ranges_set_the_coefficients(targets):
+    # the OTAs' measured range at their worst point (build/sizing/ota_range.json, 1.24 V each)
+    result = scaling.choose(targets, {"int1": 1.24, "int2": 1.24})
+    assert result["coefficients"] == {"a1": 0.25, "b1": 1.0, "a2": 0.1, "b2": 0.5}
     assert result["stable_dbfs"] == -0.5
-    assert max(result["peak_swing_v"].values()) <= result["allowed_swing_v"]
+    for stage in ("int1", "int2"):
+        assert result["allowed_swing_v"][stage] == pytest.approx(1.24 * 0.85, rel=1e-12)
+        assert result["peak_swing_v"][stage] <= result["allowed_swing_v"][stage]
+
+
+def test_the_old_hand_range_scales_harder(targets):
+    # 0.9 V, the hand estimate that the measured range replaced, gave the earlier coefficients
+    result = scaling.choose(targets, {"int1": 0.9, "int2": 0.9})
+    assert result["coefficients"] == {"a1": 0.1667, "b1": 1.0, "a2": 0.125, "b2": 0.3334}
+
+
+def test_each_range_holds_its_own_integrator(targets):
+    # unequal ranges in both orders: the smaller one must limit its own stage only
+    narrow_int1 = scaling.choose(targets, {"int1": 0.9, "int2": 1.24})
+    narrow_int2 = scaling.choose(targets, {"int1": 1.24, "int2": 0.9})
+    assert narrow_int1["coefficients"]["a1"] < narrow_int2["coefficients"]["a1"]
+    assert narrow_int1["peak_swing_v"]["int1"] <= 0.9 * 0.85
+    assert narrow_int2["peak_swing_v"]["int2"] <= 0.9 * 0.85
+    assert narrow_int2["peak_swing_v"]["int1"] > 0.9 * 0.85
+
+
+def test_no_candidate_fits_a_tiny_range(targets):
+    with pytest.raises(scaling.ScalingError, match="no candidate"):
+        scaling.choose(targets, {"int1": 0.05, "int2": 1.24})
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"range_v": 1.24', "not valid JSON"),
+    ('{"worst": 1.24}', "has no 'range_v'"),
+    ('{"range_v": -0.1}', "positive number"),
+    ('{"range_v": "1.24"}', "positive number"),
+    ('{"range_v": true}', "positive number"),
+])
+def test_bad_range_file_fails(tmp_path, text, message):
+    (tmp_path / "range.json").write_text(text)
+    with pytest.raises(scaling.ScalingError, match=message):
+        scaling.read_range(tmp_path / "range.json")
+    with pytest.raises(scaling.ScalingError, match="missing"):
+        scaling.read_range(tmp_path / "absent.json")
 
 
 def test_missing_or_garbled_model_input_fails(tmp_path):

@@ -23,7 +23,7 @@ def read_integrator(path):
             subcircuits.append(fields[1:])
         elif (match := CAPACITOR.match(line)):
             capacitors[match.group(1)] = (match.group(2), match.group(3), float(match.group(4)), float(match.group(5)))
-        elif fields[-1] == "ota":
+        elif fields[-1] in ("ota", "ota2"):
             instances.append(fields)
         elif len(fields) == 9 and fields[5].startswith("sg13_hv_"):
             devices[fields[0][1:]] = fields[1:5] + [fields[5]] + fields[6:]
@@ -51,7 +51,9 @@ def test_integrator_reads_back_as_sized(cell, build_file):
     assert len(capacitors) == len(sizing["capacitors"])
     for capacitor in sizing["capacitors"]:
         assert capacitors[capacitor["name"]][:2] == (capacitor["plus"], capacitor["minus"])
-    assert instances == [["XOTA"] + OTA_PINS[:2] + ["SUMP", "SUMN", "OUTP", "OUTN", "CMC", "VBN", "ota"]]
+    # each integrator has an OTA of its own
+    ota = {"int1": "ota", "int2": "ota2"}[cell]
+    assert instances == [["XOTA"] + OTA_PINS[:2] + ["SUMP", "SUMN", "OUTP", "OUTN", "CMC", "VBN", ota]]
 
 
 @pytest.mark.parametrize("cell", ["int1", "int2", "dsm2"])
@@ -194,11 +196,12 @@ def test_settle_bench_fails_a_short_step(build_file):
     least = {name: float(value) for name, value in re.findall(r"^let (least[12]) = (\S+)$", text, re.M)}
     settle, bench = sizing["settle"], sizing["bench"]
     coefficients = bench["coefficients"]
-    # int1: a1 (0.944 V + 1 V) = 0.324 V, int2: a2 (0.638 V + 1 V / 3) = 0.1214 V, less 2 %
+    # int1: a1 (0.944 V + 1 V) = 0.25 x 1.944 V = 0.4860 V,
+    # int2: a2 (0.957 V + b2 x 1 V) = 0.1 x (0.957 V + 0.5 V) = 0.1457 V, less 2 %
     assert least["least1"] == pytest.approx(0.98 * coefficients["a1"] * (settle["int1_input_v"] + 1.0), rel=1e-5)
-    assert least["least1"] == pytest.approx(0.98 * 0.32401, rel=1e-3)
+    assert least["least1"] == pytest.approx(0.98 * 0.48602, rel=1e-3)
     assert least["least2"] == pytest.approx(0.98 * coefficients["a2"] * (settle["int2_input_v"] + coefficients["b2"]), rel=1e-5)
-    assert least["least2"] == pytest.approx(0.98 * 0.12140, rel=1e-3)
+    assert least["least2"] == pytest.approx(0.98 * 0.1457, rel=1e-3)
     assert "if step1 < least1" in text and "if step2 < least2" in text
 
 

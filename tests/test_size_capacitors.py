@@ -94,10 +94,12 @@ def test_missing_sweep_fails():
 
 def test_built_arrays_are_whole_units(capacitors):
     units, unit = capacitors["units_per_side"], capacitors["unit"]["typ_f"]
-    assert units == {"cs1": 4, "ci1": 24, "cs2": 3, "cdac2": 1, "ci2": 24}
+    # a1 = 1/4, a2 = 1/10 and b2 = 1/2 from the measured OTA ranges: Cs1:Ci1 = 4:16,
+    # Cs2:Cdac2:Ci2 = 2:1:20 with Cs1 at 4 units
+    assert units == {"cs1": 4, "ci1": 16, "cs2": 2, "cdac2": 1, "ci2": 20}
     for name, count in units.items():
         assert capacitors["capacitance_f"][name] == pytest.approx(count * unit, rel=1e-9, abs=0)
-    assert capacitors["coefficients"] == pytest.approx({"a1": 1 / 6, "a2": 1 / 8, "b2": 1 / 3})
+    assert capacitors["coefficients"] == pytest.approx({"a1": 1 / 4, "a2": 1 / 10, "b2": 1 / 2})
 
 
 def test_built_sizing_meets_its_own_minima(capacitors):

@@ -14,7 +14,7 @@ ROWS = Path("signoff/cells.toml")
 
 @pytest.fixture(scope="module")
 def inputs(stage_inputs):
-    return stage_inputs(comparator, "model/dsm2.json", "sizing/capacitors.json", "sizing/ota.json",
+    return stage_inputs(comparator, "model/dsm2.json", "sizing/capacitors.json", "sizing/ota2.json",
                         "sizing/logic_sweep.json", "gmid")
 
 
@@ -36,7 +36,7 @@ def with_comparator(inputs, **values):
 
 # offset budget
 def test_allowed_offset_is_what_int2_leaves():
-    model = {"allowed_swing_v": 0.765, "peak_swing_v": {"int1": 0.75, "int2": 0.7}}
+    model = {"allowed_swing_v": {"int1": 0.9, "int2": 0.765}, "peak_swing_v": {"int1": 0.75, "int2": 0.7}}
     assert comparator.allowed_offset(model) == pytest.approx(0.065, rel=1e-12, abs=0)
     model["peak_swing_v"]["int2"] = 0.765 - 1e-6
     assert comparator.allowed_offset(model) == pytest.approx(1e-6, rel=1e-6, abs=0)
@@ -45,7 +45,7 @@ def test_allowed_offset_is_what_int2_leaves():
 @pytest.mark.parametrize("peak", [0.765, 0.765 + 1e-6, 0.9])
 def test_model_without_margin_fails(peak):
     with pytest.raises(comparator.SizingError, match="no room for an offset"):
-        comparator.allowed_offset({"allowed_swing_v": 0.765, "peak_swing_v": {"int1": 0.3, "int2": peak}})
+        comparator.allowed_offset({"allowed_swing_v": {"int1": 0.9, "int2": 0.765}, "peak_swing_v": {"int1": 0.3, "int2": peak}})
 
 
 def test_mismatch_of_the_kit():
@@ -77,8 +77,13 @@ def test_built_offset_from_pair_area(sizing, inputs):
 
 
 def test_pair_width_from_the_offset_rule(inputs):
-    # with no floor on the pair, its width is the offset area over the length, up to the next 10 nm
-    allowed = comparator.allowed_offset(inputs[2])
+    # With no floor on the pair, its width is the offset area over the length, up to the next
+    # 10 nm. int2's peak is raised to leave 30 mV, because the built model leaves so much that
+    # the rule asks for less than the 0.3 um minimum.
+    model = {**inputs[2], "peak_swing_v": {**inputs[2]["peak_swing_v"], "int2": inputs[2]["allowed_swing_v"]["int2"] - 0.03}}
+    inputs = [*inputs[:2], model, *inputs[3:]]
+    allowed = comparator.allowed_offset(model)
+    assert allowed == pytest.approx(0.03, rel=1e-9)
     result = sized(inputs, with_comparator(inputs, pair_width_min_um=0.3, length_um=0.45, offset_sigmas=3))
     pair = result["devices"][1]
     area = 2 * (3 * 0.007 / allowed) ** 2

@@ -36,11 +36,11 @@ def read_noise(path):
     return sizing_file.read_json(path, ("sequences", "envelope", "ktc", "mim_density_typ", "cs1_typ_f"), NetlistError)
 
 
-def fill(template, source, **values):
+def fill(template_name, source, **values):
     try:
-        return environment().get_template(template).render(source=str(source), **values)
+        return environment().get_template(template_name).render(source=str(source), **values)
     except jinja2.UndefinedError as error:
-        raise NetlistError(f"{template} from {source}: {error}") from None
+        raise NetlistError(f"{template_name} from {source}: {error}") from None
 
 
 def cell(sizing_path, output):

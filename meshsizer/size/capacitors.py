@@ -208,8 +208,9 @@ def size(targets, loop, budget, sweep):
     except ratios.RatioError as error:
         raise CapacitorError(str(error)) from None
     swing = loop.get("allowed_swing_v")
-    if swing is None:
+    if not isinstance(swing, dict) or not isinstance(swing.get("int1"), (int, float)):
         raise CapacitorError("the model holds no allowed_swing_v for int1's output")
+    swing = swing["int1"]
 
     # The unit starts from kT/C and grows until every capacitor also meets its bottom-plate minimum.
     needed = budget["cs1_min_f"] / units["cs1"]

@@ -50,7 +50,7 @@ def mismatch(model_name):
 
 def allowed_offset(model):
     """A comparator offset only moves int2's output, so it may take what int2's range leaves at its peak swing."""
-    margin = model["allowed_swing_v"] - model["peak_swing_v"]["int2"]
+    margin = model["allowed_swing_v"]["int2"] - model["peak_swing_v"]["int2"]
     if margin <= 0:
         raise SizingError(f"int2 swings {model['peak_swing_v']['int2']:.3f} V, which leaves no room for an offset")
     return margin

@@ -56,7 +56,31 @@ def loads(targets, model, capacitors, otas, comparator_input_f):
                           otas["int2"]["predicted"]["input_cap_f"], parasitic, sense + wiring + comparator_input_f)
     step2 = coefficients["a2"] * (model["peak_swing_v"]["int1"] + coefficients["b2"] * reference)
     return {"int1": {"load_cap_f": load1, "feedback_factor": beta1, "step_v": step1},
-            "int2": {"load_cap_f": load2, "feedback_factor": beta2, "step_v": step2}}
+            "int2": {"load_cap_f": load2, "feedback_factor": beta2, "step_v": step2},
+            "int1_hold": hold_phase(units, unit, otas["int1"]["predicted"]["input_cap_f"], parasitic,
+                                    sense + wiring, model["peak_swing_v"]["int1"])}
+
+
+def hold_phase(units, unit, input_f, parasitic_f, output_f, swing_v):
+    """int1 on phase 1: it holds its output while int2's sampling capacitor, reset to VCM on phase 2,
+    is put on it. The OTA restores the charge Cs2 takes, with its summing node loaded only by its
+    own input and parasitic capacitance."""
+    cs2 = units["cs2"] * unit
+    beta, load = phase2(0.0, units["ci1"] * unit, input_f, parasitic_f, output_f + cs2)
+    return {"load_cap_f": load, "feedback_factor": beta, "charge_c": cs2 * swing_v, "load_over_beta_f": load / beta}
+
+
+def hold_is_lighter(real):
+    """int1's OTA is sized for its integrating phase; its hold phase must ask for less charge and a
+    shorter time constant, or the sizing misses the harder phase."""
+    hold, integrate = real["int1_hold"], real["int1"]
+    rows = []
+    for key, value, bound in (("charge_c", hold["charge_c"], integrate["load_cap_f"] * integrate["step_v"]),
+                              ("load_over_beta_f", hold["load_over_beta_f"], integrate["load_cap_f"] / integrate["feedback_factor"])):
+        rows.append({"stage": "int1_hold", "key": key, "assumed": bound, "real": value, "held": value <= bound})
+    failures = [f"int1 on phase 1 needs {row['key']} {row['real']:.4g}, more than its integrating phase's {row['assumed']:.4g}"
+                for row in rows if not row["held"]]
+    return rows, failures
 
 
 def held(real, targets, design_path):
@@ -74,6 +98,33 @@ def held(real, targets, design_path):
     return rows, failures
 
 
+def read_inputs(design_path, model_path, capacitors_path, ota1_path, ota2_path):
+    try:
+        targets = spec.load(design_path, {**REQUIRED, **{stage: ("load_cap_f", "feedback_factor", "step_v") for stage in STAGES}})
+    except spec.SpecError as error:
+        raise LoadError(str(error)) from None
+    model = sizing_file.read_json(model_path, ("reference_v", "stable_amplitude_v", "peak_swing_v"), LoadError)
+    capacitors = sizing_file.read_json(capacitors_path, ("unit", "units_per_side", "coefficients"), LoadError)
+    otas = {stage: sizing_file.read_json(path, ("predicted",), LoadError)
+            for stage, path in (("int1", ota1_path), ("int2", ota2_path))}
+    for stage, sizing in otas.items():
+        number(sizing["predicted"], "input_cap_f", f"{stage}'s OTA sizing")
+    return targets, model, capacitors, otas
+
+
+def check(design_path, model_path, capacitors_path, ota1_path, ota2_path):
+    """The real loads, every row held against its bound, and the failures."""
+    targets, model, capacitors, otas = read_inputs(design_path, model_path, capacitors_path, ota1_path, ota2_path)
+    comparator = number(targets["comparator"], "input_parasitic_f", f"{design_path}: comparator")
+    try:
+        real = loads(targets, model, capacitors, otas, comparator)
+    except (KeyError, TypeError) as error:
+        raise LoadError(f"a sizing file lacks {error}") from None
+    rows, failures = held(real, targets, design_path)
+    hold_rows, hold_failures = hold_is_lighter(real)
+    return real, rows + hold_rows, failures + hold_failures
+
+
 def main():
     parser = argparse.ArgumentParser(description="hold the OTA sizing's loads against the sized integrators")
     parser.add_argument("design")
@@ -84,29 +135,23 @@ def main():
     parser.add_argument("output")
     args = parser.parse_args()
     try:
-        targets = spec.load(args.design, REQUIRED)
-        model = sizing_file.read_json(args.model, ("reference_v", "stable_amplitude_v", "peak_swing_v"), LoadError)
-        capacitors = sizing_file.read_json(args.capacitors, ("unit", "units_per_side", "coefficients"), LoadError)
-        otas = {stage: sizing_file.read_json(path, ("predicted",), LoadError)
-                for stage, path in (("int1", args.ota1), ("int2", args.ota2))}
-        for stage, sizing in otas.items():
-            number(sizing["predicted"], "input_cap_f", f"{stage}'s OTA sizing")
-        comparator = number(targets["comparator"], "input_parasitic_f", f"{args.design}: comparator")
-        real = loads(targets, model, capacitors, otas, comparator)
-        rows, failures = held(real, targets, args.design)
-    except (LoadError, spec.SpecError, KeyError, TypeError) as error:
+        real, rows, failures = check(args.design, args.model, args.capacitors, args.ota1, args.ota2)
+    except LoadError as error:
         raise SystemExit(f"ota loads: {error}")
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_suffix(".part")
-    partial.write_text(json.dumps({"real": real, "rows": rows}, indent=1) + "\n")
     for stage in STAGES:
         values = real[stage]
         print(f"ota loads: {stage} {values['load_cap_f'] * 1e15:.0f} fF, beta {values['feedback_factor']:.3f}, "
               f"step {values['step_v'] * 1e3:.1f} mV")
+    hold = real["int1_hold"]
+    print(f"ota loads: int1 on phase 1 {hold['load_cap_f'] * 1e15:.0f} fF, beta {hold['feedback_factor']:.3f}, "
+          f"charge {hold['charge_c'] * 1e15:.0f} fC")
     if failures:
-        partial.unlink()
         raise SystemExit("ota loads: " + "; ".join(failures))
+    # written whole or not at all, because make reads it as soon as it exists
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_suffix(".part")
+    partial.write_text(json.dumps({"real": real, "rows": rows}, indent=1) + "\n")
     os.replace(partial, output)
 
 
