@@ -24,6 +24,7 @@ DACSEL := $(BUILD)/sizing/dacsel.json
 CLKGEN := $(BUILD)/sizing/clkgen.json
 INTEGRATORS := $(BUILD)/sizing/int1.json $(BUILD)/sizing/int2.json
 MODULATOR := $(BUILD)/sizing/dsm2.json
+CURRENT_FORECAST := $(BUILD)/sizing/current_forecast.json
 LIMITS := signoff/dsm2.limits.toml
 ROWS := signoff/cells.toml
 CELLS := ota ota2 comp clkgen dacsel
@@ -39,7 +40,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 # point the installed package at that copy; 'make install' installs again.
 INSTALLED := $(BUILD)/installed.stamp
 
-.PHONY: noise-static sndr-standin sndr-standin-identity symmetry crossings all install crosssim-ota crosssim-switches crosssim-comp crosssim-clkgen tables slice pygmid charts model model-plot size netlist gds crosssim signoff signoff-full test clean
+.PHONY: noise-static sndr-standin sndr-standin-identity symmetry crossings all install crosssim-ota crosssim-ota2 crosssim-switches crosssim-comp crosssim-clkgen tables slice pygmid charts model model-plot size netlist gds crosssim signoff signoff-full test clean
 
 all: model size gds netlist
 
@@ -51,7 +52,7 @@ $(INSTALLED):
 	$(MAKE) install
 
 tables: $(TABLES)
-size: $(SIZING) $(OTA2) $(OTA_LOADS) $(CAPACITORS) $(COMP) $(DACSEL) $(CLKGEN) $(INTEGRATORS) $(MODULATOR) $(NOISE_SOURCES)
+size: $(SIZING) $(OTA2) $(OTA_LOADS) $(CAPACITORS) $(COMP) $(DACSEL) $(CLKGEN) $(INTEGRATORS) $(MODULATOR) $(NOISE_SOURCES) $(CURRENT_FORECAST)
 netlist: $(NETLISTS) $(BENCHES)
 gds: $(GDS)
 
@@ -134,6 +135,12 @@ $(INTEGRATORS) &: $(DESIGN) $(CAPACITORS) $(SIZING) $(OTA2) $(OTA_LOADS) meshsiz
 $(MODULATOR): $(DESIGN) $(LIMITS) $(MODEL) $(SIZING) $(OTA2) $(INTEGRATORS) $(COMP) $(CLKGEN) $(DACSEL) meshsizer/size/modulator.py | $(INSTALLED)
 	$(PYTHON) -m meshsizer.size.modulator $(DESIGN) $(LIMITS) $(MODEL) $(BUILD)/sizing $@
 
+# every pin's current at the lowest, typical and highest bias, against the power rows
+$(CURRENT_FORECAST): $(DESIGN) $(LIMITS) $(TABLES) $(BIAS_CORNERS) $(SIZING) $(OTA2) $(COMP) $(CLKGEN) $(DACSEL) $(CAPACITORS) \
+  meshsizer/size/current_forecast.py | $(INSTALLED)
+	$(PYTHON) -m meshsizer.size.current_forecast $(DESIGN) $(LIMITS) $(BUILD)/gmid $(BIAS_CORNERS) $(SIZING) $(OTA2) $(COMP) \
+	  $(CLKGEN) $(DACSEL) $(CAPACITORS) $@
+
 $(BUILD)/netlist/int1.spice $(BUILD)/netlist/int2.spice: meshsizer/netlist/templates/integrator.spice.j2
 
 $(BUILD)/netlist/ota2.spice: $(OTA2) meshsizer/netlist/templates/ota.spice.j2 | $(INSTALLED)
@@ -174,10 +181,13 @@ noise-static: $(NOISE_SOURCES) $(SIZING) $(BUILD)/netlist/ota.spice | $(INSTALLE
 	$(PYTHON) -m meshsizer.check.noise_static $(NOISE_SOURCES) $(SIZING) $(BUILD)/netlist/ota.spice \
 	  $(BUILD)/reports/noise_static.json --runs $(BUILD)/runs/noise_static
 
-crosssim: crosssim-ota crosssim-switches crosssim-comp crosssim-clkgen
+crosssim: crosssim-ota crosssim-ota2 crosssim-switches crosssim-comp crosssim-clkgen
 
 crosssim-ota: $(SIZING) $(BUILD)/netlist/ota.spice | $(INSTALLED)
 	$(PYTHON) -m meshsizer.check.crosssim ota $(SIZING) $(BUILD)/netlist/ota.spice $(BUILD)/reports/crosssim_ota.json --runs $(BUILD)/runs/crosssim/ota
+
+crosssim-ota2: $(OTA2) $(BUILD)/netlist/ota2.spice | $(INSTALLED)
+	$(PYTHON) -m meshsizer.check.crosssim ota $(OTA2) $(BUILD)/netlist/ota2.spice $(BUILD)/reports/crosssim_ota2.json --runs $(BUILD)/runs/crosssim/ota2
 
 crosssim-switches: $(CAPACITORS) | $(INSTALLED)
 	$(PYTHON) -m meshsizer.check.crosssim switches $(CAPACITORS) $(DESIGN) $(BUILD)/reports/crosssim_switches.json --runs $(BUILD)/runs/crosssim/switches

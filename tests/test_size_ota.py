@@ -15,24 +15,32 @@ def stage(**changes):
 
 
 def test_tail_from_slewing_and_settling_by_hand():
-    # 0.5 V step, 0.9 pF, beta 0.75, gm/ID 15, 0.8 of the tt current at the lowest bias
-    targets = stage(step_v=0.5, load_cap_f=0.9e-12, feedback_factor=0.75, nonoverlap_s=14e-9, settle_accuracy=1e-3)
+    # 1.4 V jump at the input, 0.5 V output step, 0.9 pF, beta 0.75, gm/ID 15, 0.8 of tt at the lowest bias
+    targets = stage(step_v=0.5, input_jump_v=1.4, load_cap_f=0.9e-12, feedback_factor=0.75, nonoverlap_s=14e-9,
+                    settle_accuracy=1e-3)
     budget = 0.85 * 0.5 / 1.024e6 - 14e-9
-    linear = 2 / (15 * 0.75)
-    slewing = (0.5 - linear) * 0.9e-12 / 0.8
-    settling = 2 * 0.9e-12 * math.log(linear / (1e-3 * 0.5)) / (0.75 * 15 * 0.8)
+    linear = 2 / 15
+    slewing = (1.4 - linear) * 0.9e-12 / (0.75 * 0.8)
+    settling = 2 * 0.9e-12 * math.log(linear / (0.75 * 1e-3 * 0.5)) / (0.75 * 15 * 0.8)
     tail, terms = ota.settling_tail(targets, "int1", 15, 0.8)
     assert terms["step_v"] == pytest.approx(0.5)
     assert terms["budget_s"] == pytest.approx(budget, rel=1e-12)
     assert tail == pytest.approx((slewing + settling) / budget, rel=1e-9)
     # the slewing part of the budget at the lowest bias, with the tail found
-    assert terms["slew_time_lowest_s"] == pytest.approx((0.5 - linear) * 0.9e-12 / (tail * 0.8), rel=1e-9)
-    assert 2e-6 < tail < 6e-6
+    assert terms["slew_time_lowest_s"] == pytest.approx((1.4 - linear) * 0.9e-12 / (0.75 * tail * 0.8), rel=1e-9)
+    assert terms["linear_range_v"] == pytest.approx(linear / 0.75, rel=1e-12)
+    assert 5e-6 < tail < 10e-6
 
 
-def test_full_scale_step_sets_the_tail():
-    # a smaller step must ask for less tail current, so the step is not ignored
-    assert ota.settling_tail(stage(step_v=0.3), "int1", 15, 0.8)[0] < ota.settling_tail(stage(step_v=0.5), "int1", 15, 0.8)[0]
+def test_the_jump_sets_the_slewing():
+    # a larger jump at the summing node must ask for more tail, so it is not ignored
+    low, high = (ota.settling_tail(stage(input_jump_v=jump), "int1", 15, 0.8)[0] for jump in (0.7, 1.4))
+    assert low < high
+
+
+def test_full_scale_step_sets_the_accuracy():
+    # the band is a share of the output step, so a smaller step asks for a longer linear tail
+    assert ota.settling_tail(stage(step_v=0.3), "int1", 15, 0.8)[0] > ota.settling_tail(stage(step_v=0.5), "int1", 15, 0.8)[0]
 
 
 def test_lower_bias_asks_for_more_tail():
@@ -42,9 +50,14 @@ def test_lower_bias_asks_for_more_tail():
     assert low * 0.7 == pytest.approx(high * 0.9, rel=1e-9)
 
 
-def test_step_inside_the_linear_range_does_not_slew():
-    tail, terms = ota.settling_tail(stage(step_v=0.1, feedback_factor=0.75), "int1", 15, 1.0)
+def test_jump_inside_the_linear_range_does_not_slew():
+    tail, terms = ota.settling_tail(stage(input_jump_v=0.1), "int1", 15, 1.0)
     assert terms["slew_time_lowest_s"] == 0
+
+
+def test_jump_inside_the_band_fails():
+    with pytest.raises(ota.SizingError, match="inside the settling band"):
+        ota.settling_tail(stage(input_jump_v=0.75 * 1e-3 * 0.5), "int1", 15, 1.0)
 
 
 def test_gap_longer_than_the_budget_fails():

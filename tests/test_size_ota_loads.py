@@ -16,12 +16,22 @@ def test_integrating_phase_by_hand():
     assert load == pytest.approx(0.2 + 16 * 4.13 / 20.13, rel=1e-12)
 
 
+def test_summing_jump_by_hand():
+    # 4 units of 150 fF carry 1.944 V; 16 units of Ci in series with 210 fF on the output, 121 fF on the node
+    series = 2400e-15 * 210e-15 / 2610e-15
+    jump = ota_loads.summing_jump(600e-15 * 1.944, 600e-15, 2400e-15, 121e-15, 210e-15)
+    assert jump == pytest.approx(1.944 * 600 / (600 + 121 + series * 1e15), rel=1e-12)
+    # a larger output load holds the output still, so the node jumps less
+    assert ota_loads.summing_jump(600e-15 * 1.944, 600e-15, 2400e-15, 121e-15, 2e-12) < jump
+
+
 def rows_for(real):
     return ota_loads.held(real, DESIGN, "design")
 
 
 def real_at(stage, **values):
-    real = {name: {key: DESIGN[name][key] for key in ("load_cap_f", "feedback_factor", "step_v")} for name in ("int1", "int2")}
+    real = {name: {key: DESIGN[name][key] for key in ("load_cap_f", "feedback_factor", "step_v", "input_jump_v")}
+            for name in ("int1", "int2")}
     real[stage].update(values)
     return real
 
@@ -33,13 +43,15 @@ def test_assumptions_met_exactly_are_held(stage):
 
 
 @pytest.mark.parametrize("stage", ["int1", "int2"])
-@pytest.mark.parametrize("key, factor", [("load_cap_f", 1 + 1e-6), ("step_v", 1 + 1e-6), ("feedback_factor", 1 - 1e-6)])
+@pytest.mark.parametrize("key, factor", [("load_cap_f", 1 + 1e-6), ("step_v", 1 + 1e-6), ("input_jump_v", 1 + 1e-6),
+                                         ("feedback_factor", 1 - 1e-6)])
 def test_just_past_an_assumption_fails(stage, key, factor):
     rows, failures = rows_for(real_at(stage, **{key: DESIGN[stage][key] * factor}))
     assert len(failures) == 1 and f"{stage}.{key}" in failures[0]
 
 
-@pytest.mark.parametrize("key, factor", [("load_cap_f", 1 - 1e-6), ("step_v", 1 - 1e-6), ("feedback_factor", 1 + 1e-6)])
+@pytest.mark.parametrize("key, factor", [("load_cap_f", 1 - 1e-6), ("step_v", 1 - 1e-6), ("input_jump_v", 1 - 1e-6),
+                                         ("feedback_factor", 1 + 1e-6)])
 def test_just_inside_an_assumption_holds(key, factor):
     assert rows_for(real_at("int1", **{key: DESIGN["int1"][key] * factor}))[1] == []
 

@@ -1,6 +1,7 @@
 """The kit's PCell library (SG13_dev) in standalone klayout.db."""
 
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -21,10 +22,19 @@ def library(kit_name="ihp-sg13g2"):
         if path not in sys.path:
             sys.path.insert(0, path)
     sys.modules.setdefault("pya", db)
-    try:
-        import sg13g2_pycell_lib  # noqa: F401
-    except ImportError as error:
-        raise LayoutError(f"cannot load the PCells of {kit_name} from {paths[0]}: {error}") from None
+
+    # The library writes and removes one fixed file name in the temporary folder while it loads,
+    # so two layouts built at once remove each other's file. Each process loads it from a folder
+    # of its own.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="meshsizer_pcells_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        except ImportError as error:
+            raise LayoutError(f"cannot load the PCells of {kit_name} from {paths[0]}: {error}") from None
+        finally:
+            tempfile.tempdir = shared
 
     found = db.Library.library_by_name(LIBRARY)
     if found is None:

@@ -15,7 +15,7 @@ CORNER, TEMP = "tt", 27
 
 # each integrator's OTA and the cell it becomes
 CELLS = {"int1": "ota", "int2": "ota2"}
-STAGE_KEYS = ("load_cap_f", "feedback_factor", "step_v", "settle_accuracy", "nonoverlap_s", "min_gain_db",
+STAGE_KEYS = ("load_cap_f", "feedback_factor", "step_v", "input_jump_v", "settle_accuracy", "nonoverlap_s", "min_gain_db",
               "gain_margin_db", "gate_area_um2")
 
 
@@ -67,25 +67,32 @@ def read_bias(path):
 
 
 def settling_tail(targets, stage_name, gm_id, lowest):
-    """Tail current that slews the full-scale step and settles linearly within the budget at the lowest bias."""
+    """Tail current that slews from the summing node's jump and settles linearly within the budget at the lowest bias."""
     stage = targets[stage_name]
     load = stage["load_cap_f"]
     step = stage["step_v"]
+    jump = stage["input_jump_v"]
     beta = stage["feedback_factor"]
     budget = targets["ota"]["settle_share"] * targets["derived"]["half_period_s"] - stage["nonoverlap_s"]
     if budget <= 0:
         raise SizingError(f"{stage_name}: the non-overlap gap leaves no time to settle")
 
-    # The pair leaves slewing once its input is within ID/gm of balance, so the linear range
-    # at the output is 2/(gm/ID beta), whatever the current. gm is taken to fall with the
-    # current, which holds in weak inversion and is pessimistic above it.
-    linear = 2 / (gm_id * beta)
-    slewing = max(step - linear, 0) * load / lowest
-    start = min(linear, step)
-    linear_time = 2 * load * math.log(start / (stage["settle_accuracy"] * step)) / (beta * gm_id * lowest)
+    # The sampled charge reaches the summing node at once, and the output follows it through Ci,
+    # because the output load is small against Ci. So the pair starts from the whole jump at its
+    # input, not from beta times the output step, and slews until it is within 2/(gm/ID) of
+    # balance. gm is taken to fall with the current, which holds in weak inversion and is
+    # pessimistic above it.
+    linear = 2 / gm_id
+    slewing = max(jump - linear, 0) * load / (beta * lowest)
+    start = min(linear, jump)
+    final = beta * stage["settle_accuracy"] * step
+    if start <= final:
+        raise SizingError(f"{stage_name}: the input jump of {jump} V is already inside the settling band")
+    linear_time = 2 * load * math.log(start / final) / (beta * gm_id * lowest)
     tail = (slewing + linear_time) / budget
-    slew_time = max(step - linear, 0) * load / (tail * lowest)
-    return tail, {"step_v": step, "budget_s": budget, "linear_range_v": linear, "slew_time_lowest_s": slew_time}
+    slew_time = max(jump - linear, 0) * load / (beta * tail * lowest)
+    return tail, {"step_v": step, "input_jump_v": jump, "budget_s": budget, "input_linear_range_v": linear,
+                  "linear_range_v": linear / beta, "slew_time_lowest_s": slew_time}
 
 
 def stacked_diode_width(table, current, voltage, length):

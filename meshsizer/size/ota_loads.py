@@ -35,6 +35,14 @@ def phase2(summing_f, integrating_f, input_f, parasitic_f, output_f):
     return beta, output_f + integrating_f * (1 - beta)
 
 
+def summing_jump(charge_c, switched_f, integrating_f, fixed_f, output_f):
+    """Differential jump of the summing node when phase 2 starts, before the OTA has moved: the
+    sampled charge shares between the switched capacitors, the node's own capacitance and Ci in
+    series with the output's load."""
+    series = integrating_f * output_f / (integrating_f + output_f)
+    return charge_c / (switched_f + fixed_f + series)
+
+
 def loads(targets, model, capacitors, otas, comparator_input_f):
     """Real load, feedback factor and full-scale output step of both integrators, at the wcs MIM corner."""
     units = capacitors["units_per_side"]
@@ -47,16 +55,21 @@ def loads(targets, model, capacitors, otas, comparator_input_f):
     reference = model["reference_v"]
 
     # int1: input at its stable peak against feedback of the other sign
-    beta1, load1 = phase2(units["cs1"] * unit, units["ci1"] * unit, otas["int1"]["predicted"]["input_cap_f"],
-                          parasitic, sense + wiring)
+    input1 = otas["int1"]["predicted"]["input_cap_f"]
+    beta1, load1 = phase2(units["cs1"] * unit, units["ci1"] * unit, input1, parasitic, sense + wiring)
     step1 = coefficients["a1"] * (model["stable_amplitude_v"] + reference)
+    jump1 = summing_jump(units["cs1"] * unit * (model["stable_amplitude_v"] + reference), units["cs1"] * unit,
+                         units["ci1"] * unit, input1 + parasitic, sense + wiring)
 
     # int2: int1's peak swing against its own DAC, with the comparator on its output
-    beta2, load2 = phase2((units["cs2"] + units["cdac2"]) * unit, units["ci2"] * unit,
-                          otas["int2"]["predicted"]["input_cap_f"], parasitic, sense + wiring + comparator_input_f)
+    input2 = otas["int2"]["predicted"]["input_cap_f"]
+    output2 = sense + wiring + comparator_input_f
+    beta2, load2 = phase2((units["cs2"] + units["cdac2"]) * unit, units["ci2"] * unit, input2, parasitic, output2)
     step2 = coefficients["a2"] * (model["peak_swing_v"]["int1"] + coefficients["b2"] * reference)
-    return {"int1": {"load_cap_f": load1, "feedback_factor": beta1, "step_v": step1},
-            "int2": {"load_cap_f": load2, "feedback_factor": beta2, "step_v": step2},
+    charge2 = (units["cs2"] * model["peak_swing_v"]["int1"] + units["cdac2"] * reference) * unit
+    jump2 = summing_jump(charge2, (units["cs2"] + units["cdac2"]) * unit, units["ci2"] * unit, input2 + parasitic, output2)
+    return {"int1": {"load_cap_f": load1, "feedback_factor": beta1, "step_v": step1, "input_jump_v": jump1},
+            "int2": {"load_cap_f": load2, "feedback_factor": beta2, "step_v": step2, "input_jump_v": jump2},
             "int1_hold": hold_phase(units, unit, otas["int1"]["predicted"]["input_cap_f"], parasitic,
                                     sense + wiring, model["peak_swing_v"]["int1"])}
 
@@ -87,7 +100,7 @@ def held(real, targets, design_path):
     """Every assumption of the OTA sizing against the real value; the load and step may not exceed it, beta not fall under it."""
     rows, failures = [], []
     for stage in STAGES:
-        for key, larger_is_worse in (("load_cap_f", True), ("step_v", True), ("feedback_factor", False)):
+        for key, larger_is_worse in (("load_cap_f", True), ("step_v", True), ("input_jump_v", True), ("feedback_factor", False)):
             assumed = number(targets[stage], key, f"{design_path}: {stage}")
             value = real[stage][key]
             ok = value <= assumed if larger_is_worse else value >= assumed
@@ -100,7 +113,7 @@ def held(real, targets, design_path):
 
 def read_inputs(design_path, model_path, capacitors_path, ota1_path, ota2_path):
     try:
-        targets = spec.load(design_path, {**REQUIRED, **{stage: ("load_cap_f", "feedback_factor", "step_v") for stage in STAGES}})
+        targets = spec.load(design_path, {**REQUIRED, **{stage: ("load_cap_f", "feedback_factor", "step_v", "input_jump_v") for stage in STAGES}})
     except spec.SpecError as error:
         raise LoadError(str(error)) from None
     model = sizing_file.read_json(model_path, ("reference_v", "stable_amplitude_v", "peak_swing_v"), LoadError)
@@ -141,7 +154,7 @@ def main():
     for stage in STAGES:
         values = real[stage]
         print(f"ota loads: {stage} {values['load_cap_f'] * 1e15:.0f} fF, beta {values['feedback_factor']:.3f}, "
-              f"step {values['step_v'] * 1e3:.1f} mV")
+              f"step {values['step_v'] * 1e3:.1f} mV, input jump {values['input_jump_v'] * 1e3:.0f} mV")
     hold = real["int1_hold"]
     print(f"ota loads: int1 on phase 1 {hold['load_cap_f'] * 1e15:.0f} fF, beta {hold['feedback_factor']:.3f}, "
           f"charge {hold['charge_c'] * 1e15:.0f} fC")

@@ -92,8 +92,10 @@ def read_points(points, targets, path):
 # built inputs
 def read_sizing(path):
     sizing = sizing_file.read(path, OtaRangeError)
-    if sorted(sizing["ports"]) != sorted(PORTS):
-        raise OtaRangeError(f"{path}: ports {' '.join(sizing['ports'])} are not the OTA's {' '.join(PORTS)}")
+    ports = sizing["ports"]
+    names = [str(port) for port in ports] if isinstance(ports, list) else [repr(ports)]
+    if sorted(names) != sorted(PORTS):
+        raise OtaRangeError(f"{path}: ports {' '.join(names)} are not the OTA's {' '.join(PORTS)}")
     bias = sizing.get("bias")
     if not isinstance(bias, dict) or not all(is_number(bias.get(key)) and bias[key] > 0 for key in BIAS_KEYS):
         raise OtaRangeError(f"{path}: bias must give a positive {', '.join(BIAS_KEYS)}")
@@ -105,7 +107,7 @@ def bias_ratio(data, process, temp_c, res):
     chosen = data.get("chosen")
     points = data.get("points")
     references = data.get("references")
-    reference = references.get(chosen) if isinstance(references, dict) else None
+    reference = references.get(chosen) if isinstance(references, dict) and isinstance(chosen, str) else None
     ratios = reference.get("ratios") if isinstance(reference, dict) else None
     if (not isinstance(points, list) or not isinstance(ratios, list) or len(points) != len(ratios)
             or not all(isinstance(point, dict) for point in points)):
