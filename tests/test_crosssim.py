@@ -2,10 +2,19 @@ import pytest
 
 from meshsizer.check import crosssim
 
+SMALL_SIGNAL = {"gm_s", "ugf_hz", "gain_db", "input_noise_low_v2_hz", "input_noise_high_v2_hz"}
+
 
 def test_ota_predictions_hold_against_ngspice(sizing_path, netlist_path, tmp_path):
-    rows = crosssim.check_ota(sizing_path, netlist_path, tmp_path)
-    assert {row["figure"] for row in rows} == {"gm_s", "ugf_hz", "gain_db", "input_noise_low_v2_hz", "input_noise_high_v2_hz"}
+    rows = crosssim.check_small_signal(sizing_path, netlist_path, tmp_path)
+    assert {row["figure"] for row in rows} == SMALL_SIGNAL
+    for row in rows:
+        assert row["pass"], row
+
+
+def test_ota2_predictions_hold_against_ngspice(build_file, tmp_path):
+    rows = crosssim.check_small_signal(build_file("sizing/ota2.json"), build_file("netlist/ota2.spice"), tmp_path)
+    assert {row["figure"] for row in rows} == SMALL_SIGNAL
     for row in rows:
         assert row["pass"], row
 

@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -11,9 +12,18 @@ import numpy as np
 from meshsizer import kit, ngspice, sizing_file, spec
 from meshsizer.netlist import render
 from meshsizer.size import ota_noise
+from meshsizer.size.ota import SizingError, read_stage
 
 RATIO_LIMIT = 0.3
 GAIN_LIMIT_DB = 3.0
+
+# slewing bench
+SLEW_DELAY_S = 10e-9
+SLEW_EDGE_S = 0.1e-9
+SLEW_RUN_BUDGETS = 3
+SLEW_SAMPLES = 6000
+SLEW_BENCH_TOLERANCE = 0.05
+SLEW_SETTLED_SHARE = 0.01
 
 
 class CrossSimError(RuntimeError):
@@ -68,17 +78,126 @@ def simulate_noise(sizing_path, netlist_path, design_path, run_folder):
     except ota_noise.OtaNoiseError as error:
         raise CrossSimError(str(error)) from None
     point = {"name": "tt", "corner": "tt", "process": "tt", "vdd": 3.3, "temp_c": 27, "cap": "typ", "rows": {}}
-    result = ota_noise.simulate((plan, point, sizing_path, netlist_path, Path(run_folder) / "noise"))
+    folder = Path(run_folder) / "noise"
+    result = ota_noise.simulate((plan, point, sizing_path, netlist_path, folder))
     return result["frequency_hz"], result["density_v2_hz"]
 
 
-def check_ota(sizing_path, netlist_path, run_folder, design_path="design/dsm2.toml"):
+def read_ota(sizing_path):
     sizing = render.read_sizing(sizing_path)
     if "predicted" not in sizing:
         raise CrossSimError(f"{sizing_path} holds no predicted figures")
+    return sizing
+
+
+def check_small_signal(sizing_path, netlist_path, run_folder, design_path="design/dsm2.toml"):
+    """gm, UGF, gain and input noise of an OTA."""
+    sizing = read_ota(sizing_path)
     figures = simulate_cell("ota_ac", sizing_path, {"cell_netlist": netlist_path}, run_folder)
     figures["input_noise"] = simulate_noise(sizing_path, netlist_path, design_path, run_folder)
     return rows_for_ota(sizing, figures)
+
+
+def check_ota(sizing_path, netlist_path, run_folder, design_path="design/dsm2.toml"):
+    return (check_small_signal(sizing_path, netlist_path, run_folder, design_path)
+            + check_slew(sizing_path, netlist_path, run_folder, design_path))
+
+
+# slewing
+def slew_bench(sizing, stage):
+    """Capacitors, bias and step of the slewing testbench, in the integrating phase that the OTA was sized for.
+
+    The summing node jumps by step / (1/beta - k) when the step arrives, where k = Ci / (Ci + Cload)
+    is the share of the jump that the output follows, whatever the sampling capacitor. Ci and the
+    load capacitor are set so that this is the sizing's input jump and Cload + Ci (1 - beta) its
+    load. The sampling capacitor then fills the summing node beside the OTA's own input.
+    """
+    cell = sizing["cell"]
+    operating = sizing["operating_point"]
+    for key in ("step_v", "input_jump_v", "linear_range_v", "budget_s"):
+        if key not in operating:
+            raise CrossSimError(f"{cell}: the operating point holds no {key}")
+    beta = stage["feedback_factor"]
+    load = stage["load_cap_f"]
+    step = operating["step_v"]
+    follow = 1 / beta - step / operating["input_jump_v"]
+    if not 0 < follow < 1:
+        raise CrossSimError(f"{cell}: no capacitors give an input jump of {operating['input_jump_v']} V "
+                            f"on a step of {step} V at a feedback factor of {beta}")
+    feedback = load / (1 / follow - beta)
+    sampling = feedback * (1 / beta - 1) - figure(sizing["predicted"], "input_cap_f")
+    if sampling <= 0:
+        raise CrossSimError(f"{cell}: its input capacitance alone is more than the summing node may hold")
+    stop = SLEW_RUN_BUDGETS * operating["budget_s"]
+    return {
+        "ibias_a": sizing["bias"]["ibias_a"] * sizing["bias_ratio"]["lowest"],
+        "feedback_f": feedback,
+        "sampling_f": sampling,
+        "output_f": feedback * (1 / follow - 1),
+        "input_step_v": step * feedback / sampling,
+        "step_v": step,
+        "input_jump_v": operating["input_jump_v"],
+        "linear_v": operating["linear_range_v"],
+        "delay_s": SLEW_DELAY_S,
+        "edge_s": SLEW_EDGE_S,
+        "stop_s": stop,
+        "settled_from_s": 0.9 * stop,
+        "max_step_s": stop / SLEW_SAMPLES,
+    }
+
+
+def printed(text, name):
+    """The last value that the deck printed under this name, or None when it printed no number."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if not found:
+        return None
+    try:
+        value = float(found[-1])
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def slew_time(text, bench):
+    """The simulated slewing time from the ota_slew log, or None unless the summing node jumped and
+    the output moved as the bench intends, and the output held still over the last tenth of the run."""
+    time = printed(text, "slew_time_s")
+    moved = printed(text, "moved_v")
+    jump = printed(text, "input_jump_v")
+    spread = printed(text, "final_spread_v")
+    if time is None or moved is None or jump is None or spread is None:
+        return None
+    for simulated, intended in ((moved, bench["step_v"]), (jump, bench["input_jump_v"])):
+        if abs(simulated / intended - 1) > SLEW_BENCH_TOLERANCE:
+            return None
+    if spread > SLEW_SETTLED_SHARE * bench["linear_v"] or not 0 < time < bench["settled_from_s"] - bench["delay_s"]:
+        return None
+    return time
+
+
+def rows_for_slew(sizing, text, bench):
+    predicted = figure(sizing["operating_point"], "slew_time_lowest_s")
+    return [compare("slew_time_lowest_s", predicted, slew_time(text, bench))]
+
+
+def check_slew(sizing_path, netlist_path, run_folder, design_path="design/dsm2.toml"):
+    """Slewing time of an OTA's full-scale step at the lowest bias, in the integrating phase it was sized for."""
+    sizing = read_ota(sizing_path)
+    try:
+        targets = spec.load(design_path)
+        stage = read_stage(targets, sizing.get("stage"), design_path)
+    except (spec.SpecError, SizingError) as error:
+        raise CrossSimError(str(error)) from None
+    for key in ("operating_point", "bias", "bias_ratio"):
+        if key not in sizing:
+            raise CrossSimError(f"{sizing_path} holds no {key}")
+    bench = slew_bench(sizing, stage)
+    folder = Path(run_folder) / "slew"
+    deck = folder / "ota_slew.sp"
+    render.bench("ota_slew", sizing_path, deck, models=kit.mos_lib("tt"), temp=27, vdd=3.3,
+                 cell_netlist=Path(netlist_path).resolve(), bench=bench)
+    text = ngspice.run(deck.read_text(), folder, name="ota_slew")
+    return rows_for_slew(sizing, text, bench)
 
 
 def read_capacitors(path):
@@ -197,11 +316,11 @@ def report(cell, rows, path):
 def main():
     parser = argparse.ArgumentParser(description="hold the sizing against ngspice")
     commands = parser.add_subparsers(dest="command", required=True)
-    ota = commands.add_parser("ota", help="gm, UGF, gain and input noise of the OTA")
+    ota = commands.add_parser("ota", help="gm, UGF, gain, input noise and slewing of an OTA")
     ota.add_argument("sizing")
     ota.add_argument("netlist")
     ota.add_argument("report")
-    ota.add_argument("--design", default="design/dsm2.toml", help="the .noise bench's frequencies")
+    ota.add_argument("--design", default="design/dsm2.toml", help="the .noise bench's frequencies and the OTA's stage")
     ota.add_argument("--runs", default="build/runs/crosssim/ota")
     switches = commands.add_parser("switches", help="charge pedestal and kT/C of the sized switches")
     switches.add_argument("capacitors")
@@ -222,7 +341,8 @@ def main():
     args = parser.parse_args()
     try:
         if args.command == "ota":
-            passed = report("ota", check_ota(args.sizing, args.netlist, args.runs, args.design), args.report)
+            cell = read_ota(args.sizing)["cell"]
+            passed = report(cell, check_ota(args.sizing, args.netlist, args.runs, args.design), args.report)
         elif args.command == "switches":
             passed = report("switches", check_switches(args.capacitors, args.design, args.runs), args.report)
         elif args.command == "comp":

@@ -23,7 +23,7 @@ Vdrive drive vcm dc 0 ac 1
 
 Cloadp outp 0 {cload}
 Cloadn outn 0 {cload}
-Xdut vdd vss inp inn outp outn cmc vbn ota
+Xdut vdd vss inp inn outp outn cmc vbn {{ sizing.cell }}
 
 .control
 set num_threads=1
