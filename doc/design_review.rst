@@ -232,8 +232,12 @@ runs, so its circuit figures are estimates.
      - high
      - One bias prediction at every corner comes before the OTA tail is sized, and the tail is
        sized at the lowest ratio of the whole corner set.
-     - not built yet (the bias and OTA re-sizing); ``design/dsm2.toml`` still carries the
-       hand-set ``slow_bias_ratio``
+     - ``size/bias_corners.py`` predicts the three references at all 21 points of both forms
+       and the crossings (``tests/test_size_bias_corners.py``, the table in ``doc/sizing.md``);
+       the OTAs are sized at the chosen sum's lowest ratio, 0.827 at ff, 125 °C, wcs
+       (``tests/test_size_ota.py``), their slewing is held against a transient at that bias
+       (``tests/test_crosssim_slew.py``), and ``spec:settling`` holds 206 to 290 ns on the
+       schematic at all 45 points with an ideal bias; the bias cell's own rows come with it
    * - S2
      - supply_current at ss, bcs, 125 °C and 3.3 V. The same law gives about 2.0 times the typical
        current, so two OTAs of today's kind take 75 to 104 µA against 60 µA, and one scaled current
@@ -242,7 +246,10 @@ runs, so its circuit figures are estimates.
      - Current is sized at the highest corner and slewing at the lowest, from one prediction, and
        the bias type (constant-gm, a gate voltage over rppd, their sum, or slew boosting) is
        chosen so that both rows hold.
-     - not built yet (the bias and OTA re-sizing); ``supply_current`` is pending
+     - the sum of a constant-gm and a VGS/R reference spreads 1.45 (0.827 to 1.198) against
+       2.05 and 2.07 for either alone (``doc/sizing.md``); ``size/current_forecast.py`` gives
+       44.9 µA at the highest ratio (``tests/test_size_current_forecast.py``); ``supply_current``
+       stays pending until the bias cell and the layout exist
    * - S3
      - CI on 2 cores. The best measured run, 0.22 s per clock with ideal phases, already takes
        15 min for 4096 clocks before the clock generator, int2's DAC, the bias and extraction,

@@ -19,13 +19,18 @@ and a common-mode control pin (`CMC`). The switched-capacitor CMFB that drives t
 to the integrators, so the `ota_ac` testbench closes the common-mode loop with a source at the
 pin, and its differential loop with a servo that is open at the measurement frequency.
 
-The switched capacitors and their switches are sized from a noise budget and the charge
-injection of the kit's switches (`doc/sizing.md`). Cs1 is 560 fF, four units of a 140 fF
-cap_cmim, and the budget predicts 81.0 dB at -6 dBFS at the typical corner (`make size` of
-2026-12-23). The clocked comparator, the non-overlapping clock generator and the DAC select
+The bias is predicted at every corner for three candidate references, and the sum of a
+constant-gm and a VGS/R reference, which stays within 0.827 to 1.198 of its typical current, is
+the chosen type (`doc/sizing.md`). Each integrator has an OTA of its own, sized to slew and
+settle at the lowest bias, and the coefficients are scaled within each OTA's measured output
+range. The switched capacitors and their switches are sized from a noise budget and the charge
+injection of the kit's switches. Cs1 is 560 fF, four units of a 140 fF cap_cmim, and the budget
+predicts 81.0 dB at -6 dBFS at the typical corner, while the current forecast is 32 to 45 µA
+over the bias spread (`make size` of 2026-12-25). The clocked comparator, the non-overlapping clock generator and the DAC select
 are built and signed off as cells of their own (`doc/cells.md`). Both integrators and the whole
 modulator exist as schematics with their `sndr`, `settle` and `power` testbenches
-(`doc/testbenches.md`). The integrators settle within the 488 ns row at every corner. Every testbench clock is a PWL
+(`doc/testbenches.md`). The integrators settle within the 488 ns row at every corner (206 to
+290 ns with an ideal bias). Every testbench clock is a PWL
 source, because ngspice-45's PULSE source drops some edges' breakpoints (`doc/testbenches.md`).
 With it, the first 4096-clock runs of the schematic modulator with the kit's models completed at
 ss and for two of three mismatch samples, while the tt, ff and third-sample runs still stop at a
@@ -47,7 +52,7 @@ today are listed in `tests/misses.md`.
 | INP, INN | input | differential input, common mode at VCM |
 | OUTP, OUTN | output | differential output |
 | CMC | input | common-mode control, from the integrator's CMFB |
-| VBN | bias | 1 µA into the pin from the bias generator, also the CMFB's reference voltage |
+| VBN | bias | 0.5 µA into the pin from the bias generator, also the CMFB's reference voltage |
 
 ## Set-up
 

@@ -7,14 +7,15 @@ their own in `signoff/cells.toml`.
 
 | cell | contents | devices | state |
 |---|---|---|---|
-| ota | folded-cascode OTA with a common-mode control pin | 20 MOSFETs | signed off |
-| int1 | first integrator: OTA, sampling and DAC switches, cap_cmim units, switched-capacitor CMFB | 42 MOSFETs, 62 cap_cmim | schematic |
-| int2 | second integrator with its own DAC capacitor | 46 MOSFETs, 62 cap_cmim | schematic |
+| ota | int1's folded-cascode OTA with a common-mode control pin | 20 MOSFETs | signed off |
+| ota2 | int2's OTA, a smaller sizing of the same template and floorplan | 20 MOSFETs | signed off |
+| int1 | first integrator: OTA, sampling and DAC switches, cap_cmim units, switched-capacitor CMFB | 42 MOSFETs, 46 cap_cmim | schematic |
+| int2 | second integrator with its own DAC capacitor | 46 MOSFETs, 52 cap_cmim | schematic |
 | comp | StrongARM latch, inverter buffers and a set-reset latch that drives DOUT | 20 MOSFETs | signed off |
 | clkgen | non-overlapping phases P1, P1D, P2, P2D and the complements P1DB, P2DB | 30 MOSFETs | signed off |
 | dacsel | DAC select: P2D gated by the bit onto the VREFP and VREFN switches of both integrators | 16 MOSFETs | signed off |
-| bias | constant-gm bias with rppd resistor and start-up | | not built |
-| dsm2 | the modulator: both integrators, comp, clkgen and dacsel; the bias comes in at the `VBN` pin | 154 MOSFETs, 124 cap_cmim | schematic |
+| bias | the sum of a constant-gm and a VGS/R reference on rppd, with start-up (`doc/sizing.md`) | | not built |
+| dsm2 | the modulator: both integrators, comp, clkgen and dacsel; the bias comes in at the `VBN` pin | 154 MOSFETs, 98 cap_cmim | schematic |
 
 The DAC select belongs to dsm2, as the plan has it, and is drawn as a subcircuit of its own so that
 the select gates of int1 and int2 are shared. One pair of gates drives the reference switches of
@@ -98,19 +99,20 @@ testbench.
 | INP, INN | input | differential input around VCM |
 | VREFP, VREFN, VCM | input | references |
 | DOUT | output | the bit, from the comparator's set-reset latch |
-| VBN | input | 2 µA sunk for the two OTAs, until the bias cell exists |
+| VBN | input | 1 µA sunk for the two OTAs (0.5 µA each), until the bias cell exists |
 
 The integrators settle within the 488 ns row at every one of the 45 corner, supply and
-temperature points on the schematic (`signoff sim signoff/dsm2.toml settle`, 2026-12-23): 154 to
-220 ns, worst at ff, 3.0 V and 125 °C, with int1 the slower of the two everywhere. The steps were
-324.0 mV and 121.4 mV at every point. The modulator draws 53.1 to 54.3 µA at 3.3 V at the 14 of 15 points where the power bench ran
-to its end with the PWL clock (CI's `signoff run signoff/dsm2.toml` of 2026-12-24), about 26 µA
-in each OTA and 0.32 to 0.40 µA from each of VREFP and VREFN, so the 30 µA stretch row needs the
-OTA re-sizing. With the PWL clock the schematic's 4096-clock sndr runs completed at ss (80.7 dB)
-and for two of three mismatch samples (85.3 and 85.1 dB), without noise sources, against 87.5 dB
-for the behavioural model on the same record (-6 dBFS at bin 3, 32 clocks of warm-up, a1 = 1/6,
-a2 = 1/8, b2 = 1/3). The runs at tt and ff and the third sample stopped
-(`doc/simulation_cost.md`).
+temperature points on the schematic with the re-sized OTAs and an ideal bias (`signoff run
+signoff/dsm2.toml` of 2026-12-25): 206 to 290 ns, worst at ff, 3.0 V and 125 °C, with int2 the
+slower of the two at 125 °C. The steps were 486.0 mV and 145.7 mV. In the same run the modulator
+drew 29.86 to 31.59 µA at 3.3 V at the 14 of 15 points where the power bench ran to its end,
+0.32 to 0.40 µA of it from each of VREFP and VREFN. Before the re-sizing it drew 53.1 to 54.3 µA
+(CI's run of 2026-12-24). With the PWL clock the schematic's 4096-clock sndr runs of 2026-12-24,
+with the earlier OTAs and coefficients, completed at ss (80.7 dB) and for two of three mismatch
+samples (85.3 and 85.1 dB), without noise sources, against 87.5 dB for the behavioural model on
+the same record (-6 dBFS at bin 3, 32 clocks of warm-up, a1 = 1/6, a2 = 1/8, b2 = 1/3). The runs
+at tt and ff and the third sample stopped (`doc/simulation_cost.md`). They have not been run with
+today's OTAs and coefficients.
 
 ## Comparator
 
@@ -149,7 +151,8 @@ one back, so the cell has 20 devices, within the 20 that the plan allows.
 - **Offset.** The loop shapes a comparator offset like quantization noise, so it costs no SNDR
   and only moves int2's output. The behavioural model leaves 59 mV between int2's largest swing
   (0.706 V at the largest stable input) and the OTA's range (0.765 V), and we allow that at 3
-  sigma. The kit gives 7 mV µm for the threshold of sg13_hv_nmos, so a 1 µm × 0.45 µm pair has a
+  sigma. With the measured OTA range and today's coefficients it leaves 207 mV (1.054 V against
+  0.847 V, `make size` of 2026-12-25), and the pair stays at the minimum. The kit gives 7 mV µm for the threshold of sg13_hv_nmos, so a 1 µm × 0.45 µm pair has a
   sigma of 14.8 mV and needs no more than the 1 µm minimum width that we set.
 - **Decision time.** The pair's current discharges both sides until the latch's pmos turn on,
   its gm integrating the input meanwhile, then the cross-coupled inverters regenerate with
@@ -160,7 +163,7 @@ one back, so the cell has 20 devices, within the 20 that the plan allows.
   against the 10 ns row with a margin of 1.25. The regeneration time constant there is 0.27 ns.
 - **Kickback.** As the pair's drains fall, their gate-drain charge (3.6 fF, common mode) reaches
   int2's outputs. In phase 1 int2 holds, so each output sees Ci2 in series with its summing node,
-  0.20 pF, and moves by 18 mV in common mode. The OTA and its CMFB restore that within the phase,
+  0.20 pF, and moves by 18 mV in common mode (figures of 2026-12-23, with the earlier Ci2 of 24 units). The OTA and its CMFB restore that within the phase,
   and the differential part is what the decision itself produces, after the input was resolved.
 - **Static current.** Zero by topology. The leakage of every device at ff and 125 °C is 0.4 nA
   by the tables, against the 10 nA row.
@@ -203,8 +206,8 @@ expects 2.9 ns of gap at ff and a loss of 13.0 ns of settling time at ss, 3.0 V 
 The gap and the loss work against each other. A gap of 2 ns at the fastest corner is about 5 ns
 at the slowest, and the two slow chains, the drivers and the clock inverter make up the rest of
 the loss. The OTA was first sized for 10 ns, so `int1.nonoverlap_s` and the `clkgen_loss` row
-now both stand at 14 ns, which took 1 % more tail current (9.90 to 10.00 µA). The OTA is re-sized with the bias
-in a later step.
+now both stand at 14 ns, which took 1 % more tail current (9.90 to 10.00 µA). Both OTAs are now
+sized at the lowest bias of the chosen reference with the same 14 ns gap (`doc/sizing.md`).
 
 ## Rows
 

@@ -1,29 +1,199 @@
-# Sizing of the switched capacitors
+# Sizing of the integrators
 
 Both integrators of dsm2 sample on phase 1 and integrate on phase 2 with bottom-plate sampling.
 Cs1 samples the input and, on phase 2, takes VREFP or VREFN on its bottom plate, so it is also
 int1's DAC capacitor. int2 samples int1's output on Cs2 and has a DAC capacitor of its own
-(Cdac2), whose bottom plate sits at VCM on phase 1 and goes to VREFP or VREFN on phase 2. Every
-capacitor is a whole number of one unit cap_cmim, so the coefficients a1 = 1/6, a2 = 1/8 and
-b2 = 1/3 of the behavioural model (`doc/model.md`) come out exactly.
+(Cdac2), whose bottom plate sits at VCM on phase 1 and goes to VREFP or VREFN on phase 2. Each
+integrator has an OTA of its own (`ota` and `ota2`, two sizings of one folded-cascode template),
+and every capacitor is a whole number of one unit cap_cmim, so the coefficients a1 = 1/4,
+a2 = 1/10 and b2 = 1/2 of the behavioural model (`doc/model.md`) come out exactly.
 
-`make size` runs four steps, each writing a file under `build/sizing/` for the next:
+`make size` runs these steps, each writing a file under `build/sizing/` for the next:
 
 | step | module | output |
 |---|---|---|
+| bias current of each candidate reference at every corner, relative to tt | `size/bias_corners.py` | `bias_corners.json` |
+| both OTAs, sized at the lowest bias of the chosen reference | `size/ota.py` | `ota.json`, `ota2.json` |
+| each OTA's differential output range at its worst corner, from a DC sweep | `size/ota_range.py` | `ota_range.json`, `ota2_range.json` |
+| coefficient scaling within the measured ranges | `dsm/scaling.py` | `build/model/dsm2.json` |
 | on-resistance and gate charge of one nmos and one pmos at every potential, corner, temperature and supply | `size/switch_sweep.py` | `switch_sweep.json` |
 | input-referred noise spectrum of the sized OTA at each budget point | `size/ota_noise.py` | `ota_noise.json` |
 | in-band noise budget and the smallest Cs1 | `size/noise_budget.py` | `noise_budget.json` |
 | unit capacitor, arrays, switch widths and the charge-injection minima | `size/capacitors.py` | `capacitors.json` |
+| the OTAs' assumed loads held against the sized capacitors | `size/ota_loads.py` | `ota_loads.json` |
+| the modulator's current at the lowest, typical and highest bias | `size/current_forecast.py` | `current_forecast.json` |
 
-Every figure below comes from `make size` run on 2026-12-23 with the OTA of `build/sizing/ota.json`
-as it stood then (tail 9.90 µA, input pair 50 µm × 1 µm, sized for 10 ns of non-overlap), unless
-another run is named. The clock generator later took `int1.nonoverlap_s` to 14 ns
-(`doc/cells.md`). In the `make size` run of the same day after that change the tail is 10.00 µA,
-the unit 9.61 µm (140.1 fF), Cs1 560 fF, the MIM 10,343 µm², the switch widths within 2 % of
-those below, and the budget still 81.0 dB at the typical point.
+Every figure below comes from `make all` run on 2026-12-25 at commit 5588137 unless another run
+is named. The comparator, the clock generator and the DAC select are sized in `doc/cells.md`.
 
-The comparator, the clock generator and the DAC select are sized in `doc/cells.md`.
+## Bias over the corners
+
+The OTAs take their bias from one reference, and its current moves with process, temperature and
+the rppd corner. The OTA's tail must slew and settle at the lowest current of the whole corner
+set, while the modulator must stay under the 60 µA supply_current row at the highest. So the
+bias is predicted before anything else is sized, for three candidates:
+
+- `cgm`, a constant-gm reference (a beta multiplier with a 4:1 pair and rppd in the source of the
+  wide device). Its current follows 1/(µ R²), so it rises with temperature.
+- `vgs`, a gate voltage over rppd (a diode-connected device whose VGS sits across the resistor).
+  Its current follows VGS/R, and VGS falls with temperature.
+- `sum`, the two added, with the share of `cgm` chosen for the least spread in steps of 0.05.
+
+Each reference is solved from the nmos gm/ID table at every point: the tables carry the kit's
+mobility and threshold over temperature and its oxide and threshold corners, and the resistor
+follows the kit's rppd sheet resistance (260, 234 and 286 Ω/sq at typ, bcs and wcs) with its
+temperature coefficients (170e-6 /K and 0.4e-6 /K²). Both references are sized at tt, 27 °C
+and typical rppd for 1 µA in 10.3 µm × 4 µm devices at gm/ID 15 (56.4 kΩ for `cgm`, 634 kΩ
+for `vgs`). The points are every corner of both sign-off forms at -40, 27 and 125 °C, and the
+crossings of the process corner against the opposite rppd corner. The ratios, relative to tt at
+27 °C and typical rppd:
+
+| process | temp (°C) | rppd | kind | cgm | vgs | sum (0.4 cgm) |
+|---|---|---|---|---|---|---|
+| tt | 27 | typ | sign-off | 1.000 | 1.000 | 1.000 |
+| tt | -40 | typ | sign-off | 0.832 | 1.105 | 0.996 |
+| tt | 125 | typ | sign-off | 1.269 | 0.806 | 0.991 |
+| ss | -40 | bcs | sign-off | 0.981 | 1.332 | 1.191 |
+| ss | 27 | bcs | sign-off | 1.170 | 1.216 | 1.198 |
+| ss | 125 | bcs | sign-off | 1.481 | 1.003 | 1.194 |
+| ff | -40 | wcs | sign-off | 0.724 | 0.918 | 0.840 |
+| ff | 27 | wcs | sign-off | 0.870 | 0.822 | 0.841 |
+| ff | 125 | wcs | sign-off | 1.104 | 0.643 | 0.827 |
+| sf | -40 | typ | sign-off | 0.842 | 1.146 | 1.024 |
+| sf | 27 | typ | sign-off | 1.004 | 1.041 | 1.026 |
+| sf | 125 | typ | sign-off | 1.276 | 0.847 | 1.018 |
+| fs | -40 | typ | sign-off | 0.829 | 1.062 | 0.969 |
+| fs | 27 | typ | sign-off | 0.996 | 0.957 | 0.973 |
+| fs | 125 | typ | sign-off | 1.259 | 0.763 | 0.961 |
+| ss | -40 | wcs | crossing | 0.740 | 1.069 | 0.938 |
+| ss | 27 | wcs | crossing | 0.891 | 0.973 | 0.940 |
+| ss | 125 | wcs | crossing | 1.130 | 0.794 | 0.928 |
+| ff | -40 | bcs | crossing | 0.951 | 1.145 | 1.067 |
+| ff | 27 | bcs | crossing | 1.139 | 1.030 | 1.073 |
+| ff | 125 | bcs | crossing | 1.443 | 0.815 | 1.066 |
+
+| reference | lowest | highest | spread |
+|---|---|---|---|
+| cgm | 0.724 (ff, -40 °C, wcs) | 1.481 (ss, 125 °C, bcs) | 2.05 |
+| vgs | 0.643 (ff, 125 °C, wcs) | 1.332 (ss, -40 °C, bcs) | 2.07 |
+| sum | 0.827 (ff, 125 °C, wcs) | 1.198 (ss, 27 °C, bcs) | 1.45 |
+
+The constant-gm reference alone lies at 0.72 to 1.48 of tt, so the review's estimate of 0.53 to
+2.0 was pessimistic, but its spread still doubles the current that a tail sized for the cold
+corner draws at the hot one. The two references move in opposite directions with temperature,
+so their sum cancels most of it.
+
+### The bias type
+
+We chose the sum, 0.4 of a constant-gm current and 0.6 of a VGS/R current, because its spread
+of 1.45 is the least of the three. With it the OTAs are sized at 0.827 of tt and draw at most
+1.198 of their tt current. Slew boosting or a class-AB output is not needed to hold the 60 µA
+row: the forecast below stays 15 µA under it at the highest bias. It would cut the slewing part
+of the tail (about 60 % of int1's budget) and is the way to the 30 µA stretch row, which the
+class-A pair misses. The bias cell itself, with its rppd resistors and start-up, is built in
+its own issue, so the testbenches still feed `VBN` from an ideal source at every corner and no
+row holds the spread yet.
+
+## OTAs
+
+Both OTAs are fully differential folded cascodes with a PMOS input pair and a common-mode
+control pin, sized by `size/ota.py` from the integrator they serve (`[int1]`, `[int2]` of
+`design/dsm2.toml`). The tail is the current that slews and then settles linearly to 0.1 % of
+the output step within 0.85 of the half period, less the 14 ns gap, at the lowest bias ratio.
+
+The slewing starts from the summing node's jump, not from the output step. When phase 2 starts,
+the sampled charge reaches the summing node at once and the output follows it through Ci,
+because the output's own load is small against Ci. In int1 the node jumps by 1.29 V
+differential at the wcs MIM corner, while the output's final step is only 0.49 V, and the output
+first moves the wrong way by most of the jump. The schematic's settle bench showed this: with
+the tail sized from the output step alone (3.71 µA), int1 settled in 409 to 554 ns at the 45
+points against a prediction of at most 401 ns (`signoff run signoff/dsm2.toml` of 2026-12-25,
+before this change), and the probe's waveform at tt jumped to -1.73 V from -0.50 V before
+slewing back. The sizing therefore takes `input_jump_v` as its slewing step, and
+`size/ota_loads.py` holds it against the capacitors once they are sized.
+
+| figure | ota (int1) | ota2 (int2) |
+|---|---|---|
+| load, assumed (real at wcs MIM) | 0.90 pF (0.78 pF) | 0.80 pF (0.67 pF) |
+| feedback factor, assumed (real) | 0.75 (0.771) | 0.80 (0.858) |
+| output step, assumed (real) | 0.50 V (0.486 V) | 0.20 V (0.146 V) |
+| summing-node jump, assumed (real) | 1.40 V (1.288 V) | 0.70 V (0.617 V) |
+| tail | 7.42 µA | 4.41 µA |
+| supply current at tt | 18.3 µA | 11.7 µA |
+| over the bias (0.827 to 1.198) | 15.1 to 21.9 µA | 9.7 to 14.0 µA |
+| input pair | 2 × 50 µm × 1 µm | 2 × 15.5 µm × 1 µm |
+| gm, UGF | 67.1 µS, 11.9 MHz | 33.1 µS, 6.6 MHz |
+| DC gain, predicted | 92.4 dB | 91.1 dB |
+| slewing time at the lowest bias, predicted | 248 ns | 155 ns |
+
+int1's OTA keeps the 50 µm² pair that holds its flicker noise down. int2's noise reaches the input
+through int1's gain and shaping, so its pair is sized by gm/ID alone. The OTA's hold phase (phase
+1, when Cs2 is put on int1's output) asks for 294 fC and a load over beta of 0.66 pF, both under
+the integrating phase's 378 fC and 1.01 pF, and `ota_loads` holds that too.
+
+The real loads are from the sized capacitors with 60 fF of output wiring, one CMFB sense unit
+and, on int2, 20 fF of comparator input. They are estimates until the integrators are extracted.
+
+## Output range and coefficient scaling
+
+The coefficient scaling used to take a hand estimate of 0.9 V for the integrators' allowed
+differential swing. `size/ota_range.py` now measures it. The bench forces the differential
+output from -2 V to +2 V in 20 mV steps through an inductor loop with a DC shift, with the
+`ota_ac` bench's CMFB source, and at each step takes the operating point and the gain at 1 Hz.
+The range is the reach on each side before the gain falls 6 dB under its peak or the output
+stops following the forced value within 5 %, and the smaller side counts. The bias current at
+each point is the sizing's, scaled by the chosen reference's ratio.
+
+| point | bias ratio | ota range | ota peak gain | ota2 range | ota2 peak gain |
+|---|---|---|---|---|---|
+| ss, 3.0 V, -40 °C, wcs | 0.938 | ±1.24 V | 93.3 dB | ±1.24 V | 92.0 dB |
+| ss, 3.0 V, 125 °C, bcs | 1.194 | ±1.36 V | 88.9 dB | ±1.36 V | 87.6 dB |
+| ff, 3.0 V, -40 °C, wcs | 0.840 | ±1.42 V | 93.0 dB | ±1.42 V | 91.8 dB |
+| ff, 3.0 V, 125 °C, bcs | 1.066 | ±1.52 V | 86.4 dB | ±1.52 V | 85.1 dB |
+| tt, 3.3 V, 27 °C, typ | 1.000 | ±1.36 V | 92.3 dB | ±1.36 V | 91.1 dB |
+
+The worst point is ss at -40 °C and 3.0 V for both, where the cascodes' thresholds are highest.
+A second estimate at tt takes twice the least saturation margin of the output cascodes at zero
+output, read from ngspice's `vds` and `vdss` of the PSP instances (1.57 V), and the test holds
+the measured range within 0.65 to 1.35 of it (1.30 V at a 0.1 V step, `tests/test_size_ota_range.py`).
+
+With 15 % of the range kept free, each integrator may swing 1.054 V. The scaling then chose
+a1 = 1/4, a2 = 1/10 and b2 = 1/2 (it had chosen 1/6, 1/8 and 1/3 with 0.9 V), whose peak swings
+up to the stable input of -0.5 dBFS are 0.957 V in int1 and 0.847 V in int2. a2 = 1/8 would
+take int2 to 1.059 V, just over. The larger a1 cuts Ci1 from 24 to 16 units and int1's OTA load
+with it.
+
+## Current forecast
+
+`size/current_forecast.py` adds every pin's current at 3.3 V, as the supply_current row counts
+it: both OTAs and the bias cell at the bias ratio, the dynamic current C V f of the comparator,
+the clock generator and the DAC select, and the charge that VREFP, VREFN and VCM deliver. The
+bias cell is counted as four branches of 1 µA (two for the beta multiplier, two for the VGS/R
+reference), because it is not built yet. The digital parts count gate capacitance from the gm/ID
+tables (4.29 and 4.42 fF/µm²), the line loads of the sizing files and 8 to 50 fF of wiring per
+node, and take every node as switching each clock. The reference currents take Cs1 at the full
+reference swing each clock and are an upper bound.
+
+| part (µA) | lowest bias (0.827, ff, 125 °C, wcs) | typical (1.000) | highest bias (1.198, ss, 27 °C, bcs) |
+|---|---|---|---|
+| ota | 15.15 | 18.32 | 21.94 |
+| ota2 | 9.68 | 11.71 | 14.02 |
+| bias cell | 3.31 | 4.00 | 4.79 |
+| comparator | 0.72 | 0.72 | 0.72 |
+| clock generator | 1.75 | 1.75 | 1.75 |
+| DAC select | 0.37 | 0.37 | 0.37 |
+| VREFP, VREFN | 0.64 + 0.64 | 0.64 + 0.64 | 0.64 + 0.64 |
+| VCM | 0 | 0 | 0 |
+| total | 32.3 | 38.2 | 44.9 |
+| against 60 µA (supply_current) | 27.7 under | 21.8 under | 15.1 under |
+| against 30 µA (current_stretch) | 2.3 over | 8.2 over | 14.9 over |
+
+The schematic's power bench is the second estimate. It runs with an ideal 1 µA into `VBN` in
+place of the bias cell, so the forecast at the typical bias without the bias cell's 4.00 µA and
+with that 1 µA is 35.2 µA. The bench drew 30.69 µA at tt and 27 °C and 29.86 to 31.59 µA at the
+14 of 15 points that ran to their end (`signoff run signoff/dsm2.toml` of 2026-12-25), 0.32 to
+0.40 µA of it from each of VREFP and VREFN against the 0.64 µA bound. So the forecast is about
+15 % high, most of it in the OTAs and the reference bound.
 
 ## Capacitors
 
@@ -34,15 +204,15 @@ the 5 nm grid.
 
 | capacitor | units per side | value (fF) | set by |
 |---|---|---|---|
-| Cs1 | 4 | 561 | kT/C (the budget below) |
-| Ci1 | 24 | 3369 | a1 = 1/6 |
-| Cs2 | 3 | 421 | a2 = 1/8 |
-| Cdac2 | 1 | 140 | a2 b2 = 1/24 |
-| Ci2 | 24 | 3369 | a2 b2 = 1/24 |
+| Cs1 | 4 | 560 | kT/C (the budget below) |
+| Ci1 | 16 | 2239 | a1 = 1/4 |
+| Cs2 | 2 | 280 | a2 = 1/10 |
+| Cdac2 | 1 | 140 | a2 b2 = 1/20 |
+| Ci2 | 20 | 2798 | a2 b2 = 1/20 |
 
-The unit is a 9.62 µm square of 140.4 fF (126.5 fF at bcs, 154.2 fF at wcs, from the kit's
-`cornerCAP.lib`). Both sides hold 112 units and 10,365 µm² of MIM. A square array with a ring of
-dummies and 2 µm between plates would take about 22,800 µm², against the 80,000 µm² area limit
+The unit is a 9.605 µm square of 139.9 fF (126.1 fF at bcs, 153.8 fF at wcs, from the kit's
+`cornerCAP.lib`). Both sides hold 86 units and 7,934 µm² of MIM. A square array with a ring of
+dummies and 2 µm between plates would take about 19,400 µm², against the 80,000 µm² area limit
 for the whole block. The tiler will give the real figure.
 
 ## Noise budget
@@ -68,17 +238,17 @@ margin. Cs1 is the smallest value that holds every point, and the stretch row at
 
 | point | corner | kT/C int1 | OTA thermal | OTA flicker | kT/C int2 | quantization | total | SNR | needed |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | tt, 27 °C, typ | 2.31 | 1.97 | 1.12 | 0.03 | 4.54 | 9.97 | 81.0 dB | 81 dB (sndr_stretch) |
-| slow_hot | ss, 125 °C, bcs | 3.40 | 3.02 | 1.77 | 0.04 | 4.54 | 12.78 | 79.9 dB | 67 dB (sndr_corners) |
-| fast_cold | ff, -40 °C, wcs | 1.63 | 1.34 | 0.74 | 0.02 | 4.54 | 8.27 | 81.8 dB | 67 dB (sndr_corners) |
-| typical_hot | tt, 125 °C, typ | 3.06 | 2.71 | 1.63 | 0.04 | 4.54 | 11.99 | 80.2 dB | none, for the record |
+| typical | tt, 27 °C, typ | 2.31 | 1.88 | 1.21 | 0.02 | 4.54 | 9.98 | 81.0 dB | 81 dB (sndr_stretch) |
+| slow_hot | ss, 125 °C, bcs | 3.41 | 2.89 | 1.95 | 0.03 | 4.54 | 12.83 | 79.9 dB | 67 dB (sndr_corners) |
+| fast_cold | ff, -40 °C, wcs | 1.63 | 1.28 | 0.78 | 0.02 | 4.54 | 8.25 | 81.8 dB | 67 dB (sndr_corners) |
+| typical_hot | tt, 125 °C, typ | 3.07 | 2.60 | 1.79 | 0.03 | 4.54 | 12.03 | 80.2 dB | none, for the record |
 
 Powers are in units of 1e-10 V². The ss point has the lowest MIM capacitance and the hottest
 devices, so it has the most kT/C.
 
 The quantization noise of this loop at -6 dBFS alone is 84.4 dB, so the stretch row's 80 dB leaves
 only 3.4 dB for the circuit, and we aimed at 81 dB. Doubling Cs1 buys 1.0 dB at tt (82.0 dB at
-1.12 pF, from `noise_budget.snr` on the same inputs) and doubles the charge the OTA must slew,
+1.12 pF, from `noise_budget.snr` on the inputs of 2026-12-23) and doubles the charge the OTA must slew,
 so more margin would cost current against the 60 µA limit. The binding rows, 70 dB at tt
 and 66 dB at the corners, keep more than 10 dB of margin, which covers the ±4 dB spread of a
 4096-clock record.
@@ -90,14 +260,15 @@ with the sum of quantization and white noise within 1 dB.
 ### Flicker noise: gate area, no chopping
 
 The first-pass estimate put the input pair's flicker noise above kT/C. With the sized pair of
-50 µm² per device it is 1.12e-10 V² at tt, 11 % of the total, while kT/C of int1 is 2.31e-10 V².
-Correlated double sampling or chopping in int1 would remove at most that 11 %, which is 0.5 dB
+50 µm² per device the OTA's flicker noise is 1.21e-10 V² at tt, 12 % of the total, while kT/C of
+int1 is 2.31e-10 V². Correlated double sampling or chopping in int1 would remove at most that 12 %, which is 0.5 dB
 of SNR, for eight more switches in the loop, a chopping clock and the charge injection of its
 switches at the OTA's input. So we keep the large input gate area and no CDS or chopping.
 
 Note that the pair is under a third of the flicker noise. The in-band `.noise` summary of the
 same runs prints each device's share in rms volts, and the shares of their squares are below
-(`make size` of 2026-12-24; an earlier version of this table divided the rms values themselves).
+(`make size` of 2026-12-24, with the OTA of that day and its 10 µA tail; not re-run for today's
+OTA).
 The OTA re-sizing can cut the rest with longer or lower gm/ID current sources.
 
 | devices | share at tt, 27 °C | share at ss, 125 °C |
@@ -126,7 +297,7 @@ out at about half the transient's pedestal. The sweep covers every process corne
 125 °C, the three supplies and the potentials from VREFN to VREFP.
 
 The thesis's form, with the kit's charge and 0.1 % of the gate swing, asks for 1.9 pF for Cs1,
-1.5 pF for Cs2 and 1.2 pF for Cdac2. That form takes every switch's charge as an error. With
+1.0 pF for Cs2 and 0.9 pF for Cdac2. That form takes every switch's charge as an error. With
 bottom-plate sampling most of it is not:
 
 - The top-plate switch opens first, at VCM. Its charge does not depend on the signal and is the
@@ -140,14 +311,14 @@ bottom-plate sampling most of it is not:
   1-bit DAC is a gain and offset error of the feedback and no distortion.
 
 So the bottom-plate form sets the charge-injection minimum, with Cp taken as 10 fF until
-extraction gives it. It asks for 196 fF for Cs1 and 153 fF for Cs2, under their values, so kT/C
+extraction gives it. It asks for 197 fF for Cs1 and 141 fF for Cs2, under their values, so kT/C
 sets Cs1 and the coefficient ratios set the rest.
 
 | capacitor | value (fF) | kT/C minimum | thesis form, kit charge | bottom-plate form |
 |---|---|---|---|---|
-| Cs1 | 561 | 561 | 1913 | 196 |
-| Cs2 | 421 | none | 1485 | 153 |
-| Cdac2 | 140 | none | 1237 | none (fixed potentials) |
+| Cs1 | 560 | 560 | 1940 | 197 |
+| Cs2 | 280 | none | 983 | 141 |
+| Cdac2 | 140 | none | 945 | none (fixed potentials) |
 
 ### Switch widths
 
@@ -166,18 +337,18 @@ the worst corner, most of it common mode as described above.
 
 | switch | kind | conducts at | W (µm), nmos / pmos | R_on worst (kΩ) | R_on allowed (kΩ) | charge worst (fC) | pedestal worst (mV) |
 |---|---|---|---|---|---|---|---|
-| int1_input | TG | input, 1.0 to 2.0 V | 1.43 / 2.86 | 4.11 (ss, 125 °C, 2.0 V) | 4.12 | 13.8 (ff, 125 °C, 3.6 V) | 13.6 |
-| int1_top | nmos | VCM | 1.82 | 4.11 (ss, 125 °C) | 4.12 | 8.9 (ff, -40 °C, 3.6 V) | 8.8 |
-| int1_sum | nmos | VCM | 1.82 | 4.11 (ss, 125 °C) | 4.12 | 8.9 (ff, -40 °C, 3.6 V) | 8.8 |
-| int1_refp | pmos | VREFP | 3.01 | 4.12 (ss, 125 °C) | 4.12 | 8.9 (ff, 125 °C, 3.0 V) | 8.8 |
-| int1_refn | nmos | VREFN | 0.97 | 4.08 (ss, 125 °C) | 4.12 | 5.8 (ff, -40 °C, 3.6 V) | 5.7 |
-| int2_input | TG | int1 output, 1.12 to 1.88 V | 1.14 / 2.28 | 5.46 (ss, 125 °C, 1.88 V) | 5.49 | 10.7 (ff, 125 °C, 3.6 V) | 14.1 |
-| int2_return | nmos | VCM | 1.37 | 5.46 (ss, 125 °C) | 5.49 | 6.7 (ff, -40 °C, 3.6 V) | 8.8 |
-| int2_top | nmos | VCM | 1.82 | 4.11 (ss, 125 °C) | 4.12 | 8.9 (ff, -40 °C, 3.6 V) | 8.8 |
-| int2_sum | nmos | VCM | 1.82 | 4.11 (ss, 125 °C) | 4.12 | 8.9 (ff, -40 °C, 3.6 V) | 8.8 |
-| int2_dac_reset | nmos | VCM | 0.46 | 16.3 (ss, 125 °C) | 16.5 | 2.3 (ff, -40 °C, 3.6 V) | 8.9 |
-| int2_refp | pmos | VREFP | 0.76 | 16.3 (ss, 125 °C) | 16.5 | 2.2 (ff, 125 °C, 3.0 V) | 8.9 |
-| int2_refn | nmos | VREFN | 0.30 (minimum) | 13.2 (ss, 125 °C) | 16.5 | 1.8 (ff, -40 °C, 3.6 V) | 7.0 |
+| int1_input | TG | input, 1.0 to 2.0 V | 1.45 / 2.90 | 4.05 (ss, 125 °C, 2.0 V) | 4.06 | 14.0 (ff, 125 °C, 3.6 V) | 13.8 |
+| int1_top | nmos | VCM | 1.85 | 4.04 (ss, 125 °C) | 4.06 | 9.1 (ff, -40 °C, 3.6 V) | 9.0 |
+| int1_sum | nmos | VCM | 1.85 | 4.04 (ss, 125 °C) | 4.06 | 9.1 (ff, -40 °C, 3.6 V) | 9.0 |
+| int1_refp | pmos | VREFP | 3.06 | 4.05 (ss, 125 °C) | 4.06 | 9.1 (ff, 125 °C, 3.0 V) | 9.0 |
+| int1_refn | nmos | VREFN | 0.98 | 4.04 (ss, 125 °C) | 4.06 | 5.8 (ff, -40 °C, 3.6 V) | 5.8 |
+| int2_input | TG | int1 output, 0.97 to 2.03 V | 0.73 / 1.46 | 8.04 (ss, 125 °C, 2.0 V) | 8.13 | 7.1 (ff, 125 °C, 3.6 V) | 14.0 |
+| int2_return | nmos | VCM | 0.93 | 8.04 (ss, 125 °C) | 8.13 | 4.6 (ff, -40 °C, 3.6 V) | 9.0 |
+| int2_top | nmos | VCM | 1.39 | 5.38 (ss, 125 °C) | 5.42 | 6.8 (ff, -40 °C, 3.6 V) | 9.0 |
+| int2_sum | nmos | VCM | 1.39 | 5.38 (ss, 125 °C) | 5.42 | 6.8 (ff, -40 °C, 3.6 V) | 9.0 |
+| int2_dac_reset | nmos | VCM | 0.47 | 15.9 (ss, 125 °C) | 16.3 | 2.3 (ff, -40 °C, 3.6 V) | 9.1 |
+| int2_refp | pmos | VREFP | 0.77 | 16.1 (ss, 125 °C) | 16.3 | 2.3 (ff, 125 °C, 3.0 V) | 9.0 |
+| int2_refn | nmos | VREFN | 0.30 (minimum) | 13.2 (ss, 125 °C) | 16.3 | 1.8 (ff, -40 °C, 3.6 V) | 7.1 |
 
 The gate drives of these switches are the load that the clock generator must drive.
 
@@ -206,9 +377,10 @@ fails, which `signoff run` shows as a caught fault.
 
 ## Open items
 
-- The OTA is still sized for a 1.5 pF load with a feedback factor of 0.6 from `design/dsm2.toml`.
-  With these capacitors int1's phase-2 load is Ci1 in series with Cs1 and the OTA's input,
-  0.58 pF plus the CMFB capacitors, and the feedback factor is 0.83. The OTA
-  re-sizing takes these loads.
+- The bias cell is not built, so every testbench still feeds `VBN` from an ideal source and the
+  bias spread of the table above is in no simulated figure.
+- The output wiring (60 fF), the comparator's input (20 fF) and the top plate's parasitic (10 fF)
+  are estimates until the integrators are extracted.
 - The CMFB capacitors of both integrators are sized with the integrator cells.
-- The top plate's parasitic of 10 fF is an estimate until the integrators are extracted.
+- The 30 µA stretch row is missed by the forecast at every bias. A class-AB output or slew
+  boosting in int1's OTA is the way to it.

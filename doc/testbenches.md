@@ -33,7 +33,9 @@ clock is a PWL without a repeat, with a point at every edge.
 
 ## ota_ac
 
-The OTA is loaded with the int1 load (1.5 pF on each output) and biased with 1 µA into `VBN`.
+The OTA is loaded with its integrator's load (0.9 pF on each output for `ota`, 0.8 pF for
+`ota2`, the values its sizing assumes) and biased with 0.5 µA into `VBN`. `ota2_ac` is the same
+bench on the second OTA.
 A differential AC source of 1 V, referred to VCM, drives the inputs. A behavioural source at
 `CMC` sets `CMC - VBN` equal to the output common mode minus VCM, which is what the
 integrator's switched-capacitor CMFB holds at DC.
@@ -80,7 +82,7 @@ with the same command.
 ## sndr
 
 The modulator runs from ideal supplies and references (VREFP 2.0 V, VREFN 1.0 V, VCM 1.5 V), a
-1.024 MHz CLK with 0.1 ns edges (a PWL source, see above) and 2 µA sunk into `VBN` for the two OTAs' bias diodes, until
+1.024 MHz CLK with 0.1 ns edges (a PWL source, see above) and 1 µA sunk into `VBN` for the two OTAs' bias diodes, until
 the bias cell takes its place. The input is a -6 dBFS sine (0.2506 V on each input, 0.5012 V
 differential peak) at bin 3 of the 4096-clock record, 750 Hz, so harmonics 2 to 5 fall in the
 band. DOUT carries 50 fF.
@@ -136,7 +138,7 @@ prints no settling time, so the row fails. At tt the bench read 323.98 mV and 12
 
 The power bench runs the modulator as the sndr bench does, 16 clocks of warm-up and then 64
 clocks, and averages the current of every source that feeds a pin: VDD (which also feeds the
-2 µA into `VBN`), VREFP, VREFN and VCM. Each average counts by its magnitude, whichever way it
+1 µA into `VBN`), VREFP, VREFN and VCM. Each average counts by its magnitude, whichever way it
 flows, and `i_total_ua` is their sum. The average of a switched reference's current is the
 charge that it delivers over the clocks, which is what the readout chip's reference buffer must
 supply.
