@@ -14,7 +14,10 @@ METAL3_TEXT = (30, 25)
 NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
 
-# contacts and vias, in dbu (1 nm)
+# drawing grid of every shape, in dbu (1 nm)
+GRID = 5
+
+# contacts and vias, in dbu
 CONT_SIZE = 160
 CONT_SPACE = 200
 VIA_SIZE = 190

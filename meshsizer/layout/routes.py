@@ -123,14 +123,20 @@ def snap(value, grid=10):
     return int(round(value / grid)) * grid
 
 
+def stretch(low, high):
+    """The wire from low to high, lengthened about its middle to at least WIRE_MIN. Two ends on the 5 nm
+    grid can have their middle between grid points, so the middle is snapped before the wire grows."""
+    if high - low >= layers.WIRE_MIN:
+        return low, high
+    middle = snap((low + high) / 2, layers.GRID)
+    return middle - layers.WIRE_MIN // 2, middle + layers.WIRE_MIN // 2
+
+
 def span(found_tracks):
     """Bottom and top of the trunk that joins the tracks of one net."""
     half = layers.TRACK_WIDTH // 2
     ys = [track.y for _, _, track in found_tracks]
-    low, high = min(ys) - half, max(ys) + half
-    if high - low < layers.WIRE_MIN:
-        low, high = (low + high) // 2 - layers.WIRE_MIN // 2, (low + high) // 2 + layers.WIRE_MIN // 2
-    return low, high
+    return stretch(min(ys) - half, max(ys) + half)
 
 
 def reaches(row, place, net, track):
@@ -248,9 +254,7 @@ def wire(layout, top, rows, places, ports, pairs, over_rows=False):
                 xs.append(far if xs_trunk[0] < 0 else -far)
             taps = [x + place.disp.x for x in row.ring_sides] if net == row.supply else []
             xs += taps
-            left, right = min(xs) - half, max(xs) + half
-            if right - left < layers.WIRE_MIN:
-                left, right = (left + right) // 2 - layers.WIRE_MIN // 2, (left + right) // 2 + layers.WIRE_MIN // 2
+            left, right = stretch(min(xs) - half, max(xs) + half)
             metal2.insert(db.Box(left, track.y - half, right, track.y + half))
             for x in xs_trunk:
                 via(layout, top, db.Point(x, track.y), layers.VIA2, layers.METAL2, layers.METAL3)
