@@ -50,8 +50,10 @@ def hand_inputs():
         "vdd": 3.3,
         "frequency_hz": 1e6,
         "limits_ua": {"supply_current": 60.0, "current_stretch": 30.0},
-        "bias": {"reference": "sum", "lowest": {"ratio": 0.8, "point": {"process": "ff"}},
-                 "typical": {"ratio": 1.0, "point": {"process": "tt"}}, "highest": {"ratio": 1.2, "point": {"process": "ss"}}},
+        "bias": {"reference": "sum",
+                 "lowest": {"ratio": 0.8, "point": {"process": "ff"}, "ratios": {"cgm": 0.9, "vgs": 0.7}},
+                 "typical": {"ratio": 1.0, "point": {"process": "tt"}, "ratios": {"cgm": 1.0, "vgs": 1.0}},
+                 "highest": {"ratio": 1.2, "point": {"process": "ss"}, "ratios": {"cgm": 1.3, "vgs": 1.1}}},
         "otas": {"ota": {"lowest": 8e-6, "typical": 10e-6, "highest": 12e-6},
                  "ota2": {"lowest": 6.4e-6, "typical": 8e-6, "highest": 9.6e-6}},
         "reference_current_a": 1e-6,
@@ -85,14 +87,15 @@ def test_total_by_hand():
     pins_ua = (0.6 * 1.0 + 0.15 * 0.6) + (0.6 * 1.0 + 0.15 * 0.4) + 0.15 * abs(2.8 - 3.0)
 
     assert clkgen == pytest.approx(392) and comp == pytest.approx(136.5)
-    for case, ratio, otas in (("lowest", 0.8, 14.4), ("typical", 1.0, 18.0), ("highest", 1.2, 21.6)):
+    # the bias cell's branches follow their own references: two at cgm's ratio, two at vgs's
+    for case, bias_ua, otas in (("lowest", 2 * 0.9 + 2 * 0.7, 14.4), ("typical", 4.0, 18.0), ("highest", 2 * 1.3 + 2 * 1.1, 21.6)):
         found = next(entry for entry in result["cases"] if entry["case"] == case)
-        assert found["parts_a"]["bias"] == pytest.approx(4 * ratio * 1e-6, rel=1e-12)
+        assert found["parts_a"]["bias"] == pytest.approx(bias_ua * 1e-6, rel=1e-12)
         assert found["parts_a"]["clkgen"] == pytest.approx(clkgen * 3.3e-9, rel=1e-12)
         assert found["parts_a"]["vrefp"] == pytest.approx(0.69e-6, rel=1e-9)
         assert found["parts_a"]["vrefn"] == pytest.approx(0.66e-6, rel=1e-9)
         assert found["parts_a"]["vcm"] == pytest.approx(0.03e-6, rel=1e-9)
-        assert found["total_a"] * 1e6 == pytest.approx(otas + 4 * ratio + dynamic_ua + pins_ua, rel=1e-9)
+        assert found["total_a"] * 1e6 == pytest.approx(otas + bias_ua + dynamic_ua + pins_ua, rel=1e-9)
         assert found["rows"]["supply_current"]["margin_ua"] == pytest.approx(60 - found["total_a"] * 1e6, rel=1e-12)
 
 
@@ -216,6 +219,8 @@ def spoil(key, value):
     ("comp", spoil("static_a", None), "static_a"),
     ("bias_corners", spoil("chosen", "bandgap"), "bandgap"),
     ("bias_corners", spoil("references.sum.highest.ratio", 0.9), "between its lowest"),
+    ("bias_corners", spoil("references.cgm.ratios", []), "no ratio at"),
+    ("bias_corners", spoil("references.vgs.ratios", None), "references.vgs.ratios"),
 ])
 def test_garbled_input_fails(inputs, tmp_path, name, change, message):
     edit(inputs[name], change)

@@ -44,7 +44,8 @@ def test_design_plan_is_read():
     plan = ota_range.read_plan(ROOT / "design" / "dsm2.toml")
     assert plan["steps"] == 100
     assert [entry["name"] for entry in plan["points"]] == [
-        "ss_3V_-40C_wcs", "ss_3V_125C_bcs", "ff_3V_-40C_wcs", "ff_3V_125C_bcs", "tt_3.3V_27C_typ"]
+        "ss_3V_-40C_wcs", "ss_3V_125C_bcs", "ff_3V_-40C_wcs", "ff_3V_125C_bcs",
+        "sf_3V_-40C_typ", "sf_3V_125C_typ", "fs_3V_-40C_typ", "fs_3V_125C_typ", "tt_3.3V_27C_typ"]
 
 
 def test_rewritten_design_reads_the_same(tmp_path):

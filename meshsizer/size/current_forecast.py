@@ -18,11 +18,12 @@ BIT = ("Q", "QB")
 # each clock exactly one line of each pair pulses, by the bit
 SELECTS = (("SELPP", "SELPN"), ("SELNP", "SELNN"))
 
-# Branches of the bias cell, each at [bias] reference_current_a. A beta multiplier has its diode
-# branch and its degenerated branch, and the VGS/R reference has the branch through rppd and the
-# one that holds the device's VGS across it. The output mirrors feed the OTAs' VBN diodes, whose
-# current the OTA sizing already counts among its four bias branches, so they are not added here.
-BRANCHES = {"cgm": 2, "vgs": 2, "sum": 4}
+# Branches of the bias cell, each at [bias] reference_current_a times its own reference's ratio.
+# A beta multiplier has its diode branch and its degenerated branch, and the VGS/R reference has
+# the branch through rppd and the one that holds the device's VGS across it. The output mirrors
+# feed the OTAs' VBN diodes, whose current the OTA sizing already counts among its four bias
+# branches, so they are not added here. A start-up branch is not counted.
+BRANCHES = {"cgm": {"cgm": 2}, "vgs": {"vgs": 2}, "sum": {"cgm": 2, "vgs": 2}}
 
 # relative disagreement between an OTA's corner currents and the bias prediction that we take as stale
 TOLERANCE = 1e-6
@@ -100,6 +101,18 @@ def read_limits(path, kit_name):
     return limits, supplies[ROWS[0]]
 
 
+def ratio_at(data, name, point, path):
+    """One reference's ratio at the point where the chosen one has an extreme."""
+    where = {key: point.get(key) for key in ("process", "temp", "res")}
+    ratios = field(data, ("references", name, "ratios"), path)
+    if not isinstance(ratios, list):
+        raise ForecastError(f"{path}: references.{name}.ratios must be a list")
+    for entry in ratios:
+        if isinstance(entry, dict) and all(entry.get(key) == value for key, value in where.items()):
+            return positive(entry.get("ratio"), f"{path}: references.{name} at {where}")
+    raise ForecastError(f"{path}: references.{name} has no ratio at {where}")
+
+
 def read_bias(path):
     data = sizing_file.read_json(path, ("chosen", "references", "typical"), ForecastError)
     chosen = data["chosen"]
@@ -111,10 +124,11 @@ def read_bias(path):
         point = field(reference, (case, "point"), f"{path}: references.{chosen}")
         if not isinstance(point, dict):
             raise ForecastError(f"{path}: references.{chosen}.{case}.point must be a table, not {point!r}")
-        bias[case] = {"ratio": positive_field(reference, (case, "ratio"), f"{path}: references.{chosen}"), "point": point}
+        bias[case] = {"ratio": positive_field(reference, (case, "ratio"), f"{path}: references.{chosen}"), "point": point,
+                      "ratios": {name: ratio_at(data, name, point, path) for name in BRANCHES[chosen]}}
     if not isinstance(data["typical"], dict):
         raise ForecastError(f"{path}: typical must be a table, not {data['typical']!r}")
-    bias["typical"] = {"ratio": 1.0, "point": data["typical"]}
+    bias["typical"] = {"ratio": 1.0, "point": data["typical"], "ratios": {name: 1.0 for name in BRANCHES[chosen]}}
     lowest, highest = bias["lowest"]["ratio"], bias["highest"]["ratio"]
     if not lowest <= 1 <= highest:
         raise ForecastError(f"{path}: {chosen} must hold the typical point between its lowest ({lowest:g}) and "
@@ -295,6 +309,11 @@ def margins(total_a, limits_ua):
 def forecast(inputs):
     bias = inputs["bias"]
     branches = BRANCHES[bias["reference"]]
+
+    def bias_cell(case):
+        ratios = bias[case]["ratios"]
+        return inputs["reference_current_a"] * sum(count * ratios[name] for name, count in branches.items())
+
     dynamic = {"comp": comparator(inputs), "clkgen": clock_generator(inputs), "dacsel": dac_select(inputs)}
     pins = references(inputs)
 
@@ -303,7 +322,7 @@ def forecast(inputs):
         ratio = bias[case]["ratio"]
         parts = {
             **{name: currents[case] for name, currents in inputs["otas"].items()},
-            "bias": branches * inputs["reference_current_a"] * ratio,
+            "bias": bias_cell(case),
             **{name: part["current_a"] for name, part in dynamic.items()},
             **{pin: part["current_a"] for pin, part in pins.items()},
         }
@@ -316,7 +335,8 @@ def forecast(inputs):
         "reference": bias["reference"],
         "limits_ua": inputs["limits_ua"],
         "gate_per_area_f_um2": inputs["gate_per_area_f"],
-        "bias_cell": {"branches": branches, "branch_current_a": inputs["reference_current_a"]},
+        "bias_cell": {"branches": branches, "branch_current_a": inputs["reference_current_a"],
+                      "ratios": {case: bias[case]["ratios"] for case in CASES}},
         "parts": {**dynamic, **pins},
         "cases": cases,
     }

@@ -23,8 +23,7 @@ a2 = 1/10 and b2 = 1/2 of the behavioural model (`doc/model.md`) come out exactl
 | the OTAs' assumed loads held against the sized capacitors | `size/ota_loads.py` | `ota_loads.json` |
 | the modulator's current at the lowest, typical and highest bias | `size/current_forecast.py` | `current_forecast.json` |
 
-Every figure below comes from `make all` run on 2026-12-25 at commit 5588137 unless another run
-is named. The comparator, the clock generator and the DAC select are sized in `doc/cells.md`.
+Every figure below comes from `make all` of 2026-12-25 unless another run is named. The comparator, the clock generator and the DAC select are sized in `doc/cells.md`.
 
 ## Bias over the corners
 
@@ -150,9 +149,14 @@ each point is the sizing's, scaled by the chosen reference's ratio.
 | ss, 3.0 V, 125 °C, bcs | 1.194 | ±1.36 V | 88.9 dB | ±1.36 V | 87.6 dB |
 | ff, 3.0 V, -40 °C, wcs | 0.840 | ±1.42 V | 93.0 dB | ±1.42 V | 91.8 dB |
 | ff, 3.0 V, 125 °C, bcs | 1.066 | ±1.52 V | 86.4 dB | ±1.52 V | 85.1 dB |
+| sf, 3.0 V, -40 °C, typ | 1.024 | ±1.28 V | 93.1 dB | ±1.26 V | 91.9 dB |
+| sf, 3.0 V, 125 °C, typ | 1.018 | ±1.42 V | 89.2 dB | ±1.42 V | 88.0 dB |
+| fs, 3.0 V, -40 °C, typ | 0.969 | ±1.36 V | 92.9 dB | ±1.36 V | 91.6 dB |
+| fs, 3.0 V, 125 °C, typ | 0.961 | ±1.50 V | 88.0 dB | ±1.50 V | 86.8 dB |
 | tt, 3.3 V, 27 °C, typ | 1.000 | ±1.36 V | 92.3 dB | ±1.36 V | 91.1 dB |
 
 The worst point is ss at -40 °C and 3.0 V for both, where the cascodes' thresholds are highest.
+The sf and fs points were added after the review below and changed nothing.
 A second estimate at tt takes twice the least saturation margin of the output cascodes at zero
 output, read from ngspice's `vds` and `vdss` of the PSP instances (1.57 V), and the test holds
 the measured range within 0.65 to 1.35 of it (1.30 V at a 0.1 V step, `tests/test_size_ota_range.py`).
@@ -168,8 +172,9 @@ with it.
 `size/current_forecast.py` adds every pin's current at 3.3 V, as the supply_current row counts
 it: both OTAs and the bias cell at the bias ratio, the dynamic current C V f of the comparator,
 the clock generator and the DAC select, and the charge that VREFP, VREFN and VCM deliver. The
-bias cell is counted as four branches of 1 µA (two for the beta multiplier, two for the VGS/R
-reference), because it is not built yet. The digital parts count gate capacitance from the gm/ID
+bias cell is counted as four branches of 1 µA at tt (two for the beta multiplier, two for the
+VGS/R reference), each scaled by its own reference's ratio at the point, because it is not built
+yet. A start-up branch, or a summing leg if the cell needs one, is not counted. The digital parts count gate capacitance from the gm/ID
 tables (4.29 and 4.42 fF/µm²), the line loads of the sizing files and 8 to 50 fF of wiring per
 node, and take every node as switching each clock. The reference currents take Cs1 at the full
 reference swing each clock and are an upper bound.
@@ -178,15 +183,15 @@ reference swing each clock and are an upper bound.
 |---|---|---|---|
 | ota | 15.15 | 18.32 | 21.94 |
 | ota2 | 9.68 | 11.71 | 14.02 |
-| bias cell | 3.31 | 4.00 | 4.79 |
+| bias cell | 3.49 | 4.00 | 4.77 |
 | comparator | 0.72 | 0.72 | 0.72 |
 | clock generator | 1.75 | 1.75 | 1.75 |
 | DAC select | 0.37 | 0.37 | 0.37 |
 | VREFP, VREFN | 0.64 + 0.64 | 0.64 + 0.64 | 0.64 + 0.64 |
 | VCM | 0 | 0 | 0 |
-| total | 32.3 | 38.2 | 44.9 |
-| against 60 µA (supply_current) | 27.7 under | 21.8 under | 15.1 under |
-| against 30 µA (current_stretch) | 2.3 over | 8.2 over | 14.9 over |
+| total | 32.5 | 38.2 | 44.9 |
+| against 60 µA (supply_current) | 27.5 under | 21.8 under | 15.1 under |
+| against 30 µA (current_stretch) | 2.5 over | 8.2 over | 14.9 over |
 
 The schematic's power bench is the second estimate. It runs with an ideal 1 µA into `VBN` in
 place of the bias cell, so the forecast at the typical bias without the bias cell's 4.00 µA and
