@@ -1,6 +1,7 @@
 """Reading the sizing file that every later stage starts from."""
 
 import json
+import os
 from pathlib import Path
 
 DEVICE_KEYS = ("name", "model", "drain", "gate", "source", "bulk", "w_um", "l_um", "ng")
@@ -35,3 +36,13 @@ def read(path, error=SizingFileError):
         if missing:
             raise error(f"device {device.get('name', '?')} in {path} has no {', '.join(missing)}")
     return sizing
+
+
+def write_json(data, output, indent=1):
+    """Writes the file whole or not at all, because a make rule may read it as soon as it exists."""
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    temporary = output.with_name(f".{output.name}.{os.getpid()}")
+    temporary.write_text(json.dumps(data, indent=indent) + "\n")
+    os.replace(temporary, output)
+    return output

@@ -1,8 +1,6 @@
 """Integrator coefficients that keep both swings inside the OTA's output range up to overload."""
 
 import argparse
-import json
-from pathlib import Path
 
 import numpy as np
 
@@ -172,11 +170,7 @@ def main():
         result = choose(read_targets(args.design), ranges)
     except ScalingError as error:
         raise SystemExit(f"scaling: {error}")
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_suffix(".part")
-    partial.write_text(json.dumps(result, indent=2) + "\n")
-    partial.replace(output)
+    sizing_file.write_json(result, args.output, indent=2)
     c = result["coefficients"]
     print(f"a1 = {c['a1']}, a2 = {c['a2']}, b2 = {c['b2']:.4f}; stable to {result['stable_dbfs']} dBFS; "
           f"peak swings {result['peak_swing_v']['int1']:.3f} and {result['peak_swing_v']['int2']:.3f} V")

@@ -1,14 +1,11 @@
 """Bias current of three candidate references at every corner point, relative to tt, 27 C and typical rppd."""
 
 import argparse
-import json
 import math
-import os
-from pathlib import Path
 
 from scipy.optimize import brentq
 
-from meshsizer import kit, spec
+from meshsizer import kit, sizing_file, spec
 from meshsizer.gmid import lookup
 
 CORNER, TEMP, RES = "tt", 27, "typ"
@@ -291,12 +288,7 @@ def run(design_path, short_path, full_path, tables_folder, output):
     except (lookup.TableError, kit.KitError) as error:
         raise BiasError(str(error)) from None
 
-    # written whole or not at all, because a make rule may read it as soon as it exists
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    temporary = output.with_name(f".{output.name}.{os.getpid()}")
-    temporary.write_text(json.dumps(result, indent=1) + "\n")
-    os.replace(temporary, output)
+    sizing_file.write_json(result, output)
     return result
 
 

@@ -1,10 +1,7 @@
 """Supply current of the whole modulator at the lowest, typical and highest bias, against the power rows."""
 
 import argparse
-import json
 import math
-import os
-from pathlib import Path
 
 from meshsizer import kit, sizing_file, spec
 from meshsizer.gmid import lookup
@@ -343,12 +340,7 @@ def forecast(inputs):
 
 
 def write(result, output):
-    # written whole or not at all, because a make rule may read it as soon as it exists
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    temporary = output.with_name(f".{output.name}.{os.getpid()}")
-    temporary.write_text(json.dumps(result, indent=1) + "\n")
-    os.replace(temporary, output)
+    sizing_file.write_json(result, output)
 
 
 def run(*paths, output):

@@ -1,10 +1,7 @@
 """Sizing of the integrator OTAs, folded cascodes with a PMOS input pair, from the gm/ID tables."""
 
 import argparse
-import json
 import math
-import os
-from pathlib import Path
 
 from scipy.optimize import brentq
 
@@ -292,11 +289,7 @@ def write(design_path, tables_folder, output, stage_name="int1", bias_path=None)
         sizing = size(targets, tables, stage_name, bias)
     except SizingError as error:
         raise SizingError(f"{design_path}: {error}") from None
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_suffix(".part")
-    partial.write_text(json.dumps(sizing, indent=2) + "\n")
-    os.replace(partial, output)
+    sizing_file.write_json(sizing, output, indent=2)
     return sizing
 
 

@@ -1,9 +1,6 @@
 """Each integrator's real OTA load, feedback factor and step, held against the values its OTA was sized for."""
 
 import argparse
-import json
-import os
-from pathlib import Path
 
 from meshsizer import sizing_file, spec
 
@@ -160,12 +157,7 @@ def main():
           f"charge {hold['charge_c'] * 1e15:.0f} fC")
     if failures:
         raise SystemExit("ota loads: " + "; ".join(failures))
-    # written whole or not at all, because make reads it as soon as it exists
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_suffix(".part")
-    partial.write_text(json.dumps({"real": real, "rows": rows}, indent=1) + "\n")
-    os.replace(partial, output)
+    sizing_file.write_json({"real": real, "rows": rows}, args.output)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,7 @@
 """Differential output range of a sized OTA over which its DC gain stays within a drop of its peak."""
 
 import argparse
-import json
 import math
-import os
-import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -273,13 +270,7 @@ def build(plan, sizing_path, netlist_path, bias_path, run_root, jobs=4):
 
 
 def write(result, output):
-    # written whole or not at all, because a make rule may read it as soon as it exists
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=output.parent, prefix=f".{output.name}.")
-    with os.fdopen(handle, "w") as stream:
-        stream.write(json.dumps(result, indent=1) + "\n")
-    os.replace(temporary, output)
+    sizing_file.write_json(result, output)
 
 
 def main():
