@@ -360,21 +360,42 @@ The gate drives of these switches are the load that the clock generator must dri
 ## Cross-simulation
 
 `make crosssim` holds the predictions against ngspice at tt, 27 °C and 3.3 V, with |ratio - 1| at
-most 0.3. The pedestal of each sized device is predicted as half its source and drain charge
-from the sweep over the capacitor it serves, and simulated as the device opening between two
-equal capacitors with a 0.1 ns gate edge. The kT/C row integrates `.noise` of Cs1 between the
-input transmission gate and the top-plate switch from 1 Hz to 1 THz against kT/Cs1. In the run
-of 2026-12-23 (`build/reports/crosssim_switches.json`) every pedestal agreed within 6 %, and the
-kT/C row read 7.46e-9 V² against 7.38e-9 V² predicted.
+most 0.3 and decibel rows within 3 dB. Every figure below is from the run of 2026-12-25
+(`build/reports/crosssim_ota.json`, `crosssim_ota2.json` and `crosssim_switches.json`).
+
+Each OTA's gm, UGF and gain come from the `ota_ac` bench and its input noise from `.noise`. The
+slewing row puts the OTA in its integrating phase with capacitors that give exactly the feedback
+factor, load and summing-node jump that its sizing assumed, biases it at the lowest ratio, steps
+the input and takes the time until the differential output is within the linear range of its
+final value. The bench also checks that the simulated jump lies within 5 % of the assumed one
+(1.414 V against 1.4 V for `ota`), which is the second simulation of the jump's formula.
+
+| row | ota predicted | ota simulated | ota2 predicted | ota2 simulated |
+|---|---|---|---|---|
+| gm | 67.1 µS | 65.1 µS | 33.1 µS | 32.1 µS |
+| UGF | 11.9 MHz | 11.3 MHz | 6.58 MHz | 6.27 MHz |
+| DC gain | 92.4 dB | 92.3 dB | 91.1 dB | 91.1 dB |
+| input noise at 1 kHz | 3.38e-14 V²/Hz | 3.49e-14 V²/Hz | 9.22e-14 V²/Hz | 9.51e-14 V²/Hz |
+| input noise at 1 MHz | 9.46e-16 V²/Hz | 1.01e-15 V²/Hz | 2.22e-15 V²/Hz | 2.35e-15 V²/Hz |
+| slewing at the lowest bias | 248 ns | 263 ns | 155 ns | 167 ns |
+
+Before the sizing took the summing node's jump, the slewing row read 94.6 ns predicted against
+334 ns simulated for `ota`, which is how the missing jump showed in a bench of the OTA alone.
+
+The pedestal of each sized switch is predicted as half its source and drain charge from the
+sweep over the capacitor it serves, and simulated as the device opening between two equal
+capacitors with a 0.1 ns gate edge. The kT/C row integrates `.noise` of Cs1 between the input
+transmission gate and the top-plate switch from 1 Hz to 1 THz against kT/Cs1. Every pedestal
+agreed within 6 %.
 
 | row | predicted | simulated |
 |---|---|---|
-| pedestal, int1_top nmos on Cs1 | 6.29 mV | 6.33 mV |
-| pedestal, int1_input nmos on Cs1 | 4.94 mV | 4.96 mV |
-| pedestal, int1_input pmos on Cs1 | 4.02 mV | 3.94 mV |
-| pedestal, int1_refp pmos on Cs1 | 6.92 mV | 6.77 mV |
-| pedestal, int2_refn nmos on Cdac2 | 5.20 mV | 4.92 mV |
-| kT/C of Cs1 | 7.38e-9 V² | 7.46e-9 V² |
+| pedestal, int1_top nmos on Cs1 | 6.42 mV | 6.46 mV |
+| pedestal, int1_input nmos on Cs1 | 5.03 mV | 5.05 mV |
+| pedestal, int1_input pmos on Cs1 | 4.08 mV | 4.00 mV |
+| pedestal, int1_refp pmos on Cs1 | 7.06 mV | 6.91 mV |
+| pedestal, int2_refn nmos on Cdac2 | 5.22 mV | 4.94 mV |
+| kT/C of Cs1 | 7.40e-9 V² | 7.48e-9 V² |
 
 The planted fault `charge_split` drops the 0.5 split from `size/charge.py`. The capacitors do
 not change, because kT/C sets them, but every predicted pedestal doubles and the cross-simulation
