@@ -2,7 +2,7 @@ import pytest
 
 from meshsizer.check import crosssim
 
-SMALL_SIGNAL = {"gm_s", "ugf_hz", "gain_db", "input_noise_low_v2_hz", "input_noise_high_v2_hz"}
+SMALL_SIGNAL = {"gm_s", "ugf_hz", "gain_db", "input_noise_low_v2_hz", "input_noise_high_v2_hz", "current_a"}
 
 
 def test_ota_predictions_hold_against_ngspice(sizing_path, netlist_path, tmp_path):
@@ -37,13 +37,22 @@ def test_missing_or_garbled_simulation_fails():
     assert not crosssim.compare("gm_s", 1e-4, float("nan"))["pass"]
     assert not crosssim.compare("gm_s", 1e-4, 0.0)["pass"]
     predicted = {"gm_s": 1e-4, "ugf_hz": 1e7, "gain_db": 90, "input_noise_low_hz": 1e3, "input_noise_low_v2_hz": 3e-14,
-                 "input_noise_high_hz": 1e6, "input_noise_high_v2_hz": 8e-16}
+                 "input_noise_high_hz": 1e6, "input_noise_high_v2_hz": 8e-16, "current_a": 18e-6}
     rows = crosssim.rows_for_ota({"predicted": predicted}, {"ugf_hz": 1e7})
-    assert [row["pass"] for row in rows] == [False, True, False, False, False]
+    assert [row["pass"] for row in rows] == [False, True, False, False, False, False]
     # a spectrum that ends below the high frequency holds only the low row
     spectrum = ([10.0, 1e5], [3e-13, 3e-15])
-    rows = crosssim.rows_for_ota({"predicted": predicted}, {"ugf_hz": 1e7, "input_noise": spectrum})
-    assert [row["pass"] for row in rows] == [False, True, False, True, False]
+    rows = crosssim.rows_for_ota({"predicted": predicted}, {"ugf_hz": 1e7, "input_noise": spectrum, "idd_ua": 18.0})
+    assert [row["pass"] for row in rows] == [False, True, False, True, False, True]
+
+
+@pytest.mark.parametrize("simulated_ua, passed", [(18 / 1.29, True), (18 / 1.31, False), (18 / 0.71, True), (18 / 0.69, False)])
+def test_current_row_limit_both_sides(simulated_ua, passed):
+    # the bench prints microamperes, the sizing holds amperes
+    predicted = {"gm_s": 1e-4, "ugf_hz": 1e7, "gain_db": 90, "input_noise_low_hz": 1e3, "input_noise_low_v2_hz": 3e-14,
+                 "input_noise_high_hz": 1e6, "input_noise_high_v2_hz": 8e-16, "current_a": 18e-6}
+    row = crosssim.rows_for_ota({"predicted": predicted}, {"idd_ua": simulated_ua})[-1]
+    assert row["figure"] == "current_a" and row["pass"] is passed
 
 
 def test_noise_density_read_in_its_logarithm():
@@ -56,7 +65,7 @@ def test_noise_density_read_in_its_logarithm():
 @pytest.mark.parametrize("factor, passed", [(1.29, True), (1.31, False), (0.71, True), (0.69, False)])
 def test_noise_rows_limit_both_sides(factor, passed):
     predicted = {"gm_s": 1e-4, "ugf_hz": 1e7, "gain_db": 90, "input_noise_low_hz": 1e3, "input_noise_low_v2_hz": 3e-14 * factor,
-                 "input_noise_high_hz": 1e6, "input_noise_high_v2_hz": 8e-16}
+                 "input_noise_high_hz": 1e6, "input_noise_high_v2_hz": 8e-16, "current_a": 18e-6}
     spectrum = ([1e2, 1e3, 1e6, 1e7], [3e-13, 3e-14, 8e-16, 8e-16])
     rows = crosssim.rows_for_ota({"predicted": predicted}, {"input_noise": spectrum})
     assert rows[3]["pass"] is passed and rows[4]["pass"]

@@ -24,6 +24,8 @@ SLEW_RUN_BUDGETS = 3
 SLEW_SAMPLES = 6000
 SLEW_BENCH_TOLERANCE = 0.05
 SLEW_SETTLED_SHARE = 0.01
+# the output may move by this share of the settling band over the last tenth of the run
+SETTLE_SPREAD_SHARE = 0.2
 
 
 class CrossSimError(RuntimeError):
@@ -68,6 +70,8 @@ def rows_for_ota(sizing, figures):
         frequency = figure(predicted, f"input_noise_{band}_hz")
         rows.append(compare(f"input_noise_{band}_v2_hz", figure(predicted, f"input_noise_{band}_v2_hz"),
                             density_at(spectrum, frequency)))
+    # the bench's VDD also feeds the bias current into VBN, which the OTA's count holds
+    rows.append(compare("current_a", figure(predicted, "current_a"), scaled(figures, "idd_ua", 1e-6)))
     return rows
 
 
@@ -138,6 +142,7 @@ def slew_bench(sizing, stage):
         "step_v": step,
         "input_jump_v": operating["input_jump_v"],
         "linear_v": operating["linear_range_v"],
+        "band_v": stage["settle_accuracy"] * step,
         "delay_s": SLEW_DELAY_S,
         "edge_s": SLEW_EDGE_S,
         "stop_s": stop,
@@ -175,9 +180,23 @@ def slew_time(text, bench):
     return time
 
 
+def settle_time(text, bench):
+    """The simulated time to the settling band, or None unless the slewing row's checks hold and the
+    output held within a fifth of the band over the last tenth of the run."""
+    time = printed(text, "settle_time_s")
+    spread = printed(text, "final_spread_v")
+    if time is None or slew_time(text, bench) is None:
+        return None
+    if spread > SETTLE_SPREAD_SHARE * bench["band_v"] or not 0 < time < bench["settled_from_s"] - bench["delay_s"]:
+        return None
+    return time
+
+
 def rows_for_slew(sizing, text, bench):
-    predicted = figure(sizing["operating_point"], "slew_time_lowest_s")
-    return [compare("slew_time_lowest_s", predicted, slew_time(text, bench))]
+    # The tail is sized so that slewing and linear settling fill the budget at the lowest bias.
+    operating = sizing["operating_point"]
+    return [compare("slew_time_lowest_s", figure(operating, "slew_time_lowest_s"), slew_time(text, bench)),
+            compare("settle_time_lowest_s", figure(operating, "budget_s"), settle_time(text, bench))]
 
 
 def check_slew(sizing_path, netlist_path, run_folder, design_path="design/dsm2.toml"):

@@ -51,6 +51,8 @@ let kickback_v = start_v - away_v
 * deck with an error when there is none, so the time is taken from the samples instead.
 let outside = abs(vdiff - final_v) gt {{ '%.6e' % b.linear_v }}
 let slew_time_s = vecmax(time * outside) - {{ '%.6e' % b.delay_s }}
-print moved_v final_spread_v input_jump_v kickback_v slew_time_s
+let unsettled = abs(vdiff - final_v) gt {{ '%.6e' % b.band_v }}
+let settle_time_s = vecmax(time * unsettled) - {{ '%.6e' % b.delay_s }}
+print moved_v final_spread_v input_jump_v kickback_v slew_time_s settle_time_s
 .endc
 .end

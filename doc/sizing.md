@@ -367,7 +367,9 @@ Each OTA's gm, UGF and gain come from the `ota_ac` bench and its input noise fro
 slewing row puts the OTA in its integrating phase with capacitors that give exactly the feedback
 factor, load and summing-node jump that its sizing assumed, biases it at the lowest ratio, steps
 the input and takes the time until the differential output is within the linear range of its
-final value. The bench also checks that the simulated jump lies within 5 % of the assumed one
+final value, and the settling row the time until it is within 0.1 % of the step, against the
+budget that the tail was sized to fill. Both run with the loads the sizing assumed, which are
+larger than the sized integrators' (the real loads settle faster). The bench also checks that the simulated jump lies within 5 % of the assumed one
 (1.414 V against 1.4 V for `ota`), which is the second simulation of the jump's formula.
 
 | row | ota predicted | ota simulated | ota2 predicted | ota2 simulated |
@@ -378,6 +380,8 @@ final value. The bench also checks that the simulated jump lies within 5 % of th
 | input noise at 1 kHz | 3.38e-14 V²/Hz | 3.49e-14 V²/Hz | 9.22e-14 V²/Hz | 9.51e-14 V²/Hz |
 | input noise at 1 MHz | 9.46e-16 V²/Hz | 1.01e-15 V²/Hz | 2.22e-15 V²/Hz | 2.35e-15 V²/Hz |
 | slewing at the lowest bias | 248 ns | 263 ns | 155 ns | 167 ns |
+| settling to 0.1 % at the lowest bias | 401 ns | 387 ns | 401 ns | 405 ns |
+| supply current (with the 0.5 µA into `VBN`) | 18.3 µA | 17.6 µA | 11.7 µA | 11.3 µA |
 
 Before the sizing took the summing node's jump, the slewing row read 94.6 ns predicted against
 334 ns simulated for `ota`, which is how the missing jump showed in a bench of the OTA alone.
