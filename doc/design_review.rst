@@ -235,8 +235,8 @@ runs, so its circuit figures are estimates.
      - ``size/bias_corners.py`` predicts the three references at all 21 points of both forms
        and the crossings (``tests/test_size_bias_corners.py``, the table in ``doc/sizing.md``);
        the OTAs are sized at the chosen sum's lowest ratio, 0.827 at ff, 125 °C, wcs
-       (``tests/test_size_ota.py``), their slewing is held against a transient at that bias
-       (``tests/test_crosssim_slew.py``), and ``spec:settling`` holds 206 to 290 ns on the
+       (``tests/test_size_ota.py``), their slewing and settling are held against a transient at
+       that bias (``tests/test_crosssim_slew.py``), and ``spec:settling`` holds 206 to 290 ns on the
        schematic at all 45 points with an ideal bias; the bias cell's own rows come with it
    * - S2
      - supply_current at ss, bcs, 125 °C and 3.3 V. The same law gives about 2.0 times the typical
@@ -462,8 +462,9 @@ are estimates. It found no case that misses a limit. Its four findings:
      - Feed the benches from the bias cell, and give the bias cell a bench that holds each
        reference branch and the sum to the prediction at every corner.
      - the bias cell issue (its ``bias_dc`` bench and ``ota_ac`` fed from the cell); until then
-       the OTAs' slewing at the lowest bias is held by ``tests/test_crosssim_slew.py``, and
-       ``spec:settling`` stays pending
+       each OTA's slewing and settling at the lowest bias is held by
+       ``tests/test_crosssim_slew.py`` (387 and 405 ns to 0.1 % with the loads the sizing
+       assumed, at tt), and ``spec:settling`` stays pending
    * - B2
      - The summed reference has three unwanted stable states besides its operating point: both
        loops off, only the beta multiplier, or only the VGS/R loop. With one loop off ``VBN`` is
