@@ -42,7 +42,10 @@ and three mismatch samples (`make sndr-standin` of 2026-12-24, `doc/sndr_standin
 for no row. The sndr testbench now carries input-referred noise sources sized from kT/C and the
 OTA's `.noise`, held against `.noise` in a static case (`doc/noise_sources.md`). With them the same
 analysis gives 79.6 to 84.8 dB at tt over three records, 82.3 dB at ss and 82.4 dB at ff, against
-the noise budget's 81.0, 79.9 and 81.8 dB (`make sndr-standin` of 2026-12-24). Every row and part
+the noise budget's 81.0, 79.9 and 81.8 dB (`make sndr-standin` of 2026-12-24). On the re-sized
+design of 2026-12-25 the same analysis gives 81.8 dB at tt without noise sources, and 83.5, 78.0
+and 83.7 dB at tt, ss and ff with them, one record each (`meshsizer.standin.runs` with the
+limited copy at those four points). Every row and part
 that is not met or not built yet is listed in `signoff/pending`, and the test cases that fail
 today are listed in `tests/misses.md`.
 
