@@ -64,6 +64,22 @@ def klayout_paths(name="ihp-sg13g2"):
     return [python, python / "pycell4klayout-api" / "source" / "python"]
 
 
+def corner_param(library, section, param, name="ihp-sg13g2"):
+    """The text of one .param in one section of a corner library, such as cap_carea of cap_typ in cornerCAP.lib."""
+    path = model_dir(name) / library
+    if not path.is_file():
+        raise KitError(f"{path} is missing")
+    current = None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].upper() == ".LIB":
+            current = words[1]
+        match = re.match(rf"\s*\.param\s+{param}\s*=\s*(\S+)", line, re.I)
+        if match and current == section:
+            return match.group(1)
+    raise KitError(f"{path} has no {param} in section {section}")
+
+
 @functools.cache
 def mim_density(cap="typ", name="ihp-sg13g2"):
     """Area capacitance of cap_cmim in F/um^2 at a passive corner, read from the kit's corner library.
@@ -72,21 +88,11 @@ def mim_density(cap="typ", name="ihp-sg13g2"):
     """
     if cap not in ("typ", "bcs", "wcs"):
         raise KitError(f"unknown passive corner '{cap}': expected typ, bcs or wcs")
-    path = model_dir(name) / "cornerCAP.lib"
-    section = None
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].upper() == ".LIB":
-            section = words[1]
-        match = re.match(r"\s*\.param\s+cap_carea\s*=\s*(\S+)", line, re.I)
-        if match and section == f"cap_{cap}":
-            factors = match.group(1).split("*")
-            try:
-                value = math.prod(float(factor) for factor in factors)
-            except ValueError:
-                raise KitError(f"{path}: cannot read cap_carea '{match.group(1)}' of cap_{cap}") from None
-            return value
-    raise KitError(f"{path} has no cap_carea in section cap_{cap}")
+    text = corner_param("cornerCAP.lib", f"cap_{cap}", "cap_carea", name)
+    try:
+        return math.prod(float(factor) for factor in text.split("*"))
+    except ValueError:
+        raise KitError(f"cornerCAP.lib: cannot read cap_carea '{text}' of cap_{cap}") from None
 
 
 @functools.cache
@@ -110,21 +116,11 @@ def rppd_sheet(res="typ", name="ihp-sg13g2"):
     """Sheet resistance of rppd in ohm/sq at a passive corner, read from the kit's corner library."""
     if res not in ("typ", "bcs", "wcs"):
         raise KitError(f"unknown passive corner '{res}': expected typ, bcs or wcs")
-    path = model_dir(name) / "cornerRES.lib"
-    if not path.is_file():
-        raise KitError(f"{path} is missing")
-    section = None
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].upper() == ".LIB":
-            section = words[1]
-        match = re.match(r"\s*\.param\s+rsh_rppd\s*=\s*(\S+)", line, re.I)
-        if match and section == f"res_{res}":
-            try:
-                return float(match.group(1))
-            except ValueError:
-                raise KitError(f"{path}: cannot read rsh_rppd '{match.group(1)}' of res_{res}") from None
-    raise KitError(f"{path} has no rsh_rppd in section res_{res}")
+    text = corner_param("cornerRES.lib", f"res_{res}", "rsh_rppd", name)
+    try:
+        return float(text)
+    except ValueError:
+        raise KitError(f"cornerRES.lib: cannot read rsh_rppd '{text}' of res_{res}") from None
 
 
 @functools.cache

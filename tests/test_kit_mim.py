@@ -54,3 +54,14 @@ def test_limits_without_corners_fail(tmp_path):
     path.write_text('[[spec]]\nname = "sndr_typ"\nfigure = "sndr.sndr_db"\nmin = 70\n')
     with pytest.raises(spec.SpecError, match="corner"):
         spec.limits(path)
+
+
+def test_corner_param_reads_its_own_section(tmp_path, monkeypatch):
+    (tmp_path / "cornerRES.lib").write_text(".LIB res_typ\n.param rsh_rppd = 260\n.ENDL res_typ\n"
+                                            ".LIB res_bcs\n.param rsh_rppd = 234\n.ENDL res_bcs\n")
+    monkeypatch.setattr(kit, "model_dir", lambda name="ihp-sg13g2": tmp_path)
+    assert kit.corner_param("cornerRES.lib", "res_bcs", "rsh_rppd") == "234"
+    with pytest.raises(kit.KitError, match="no rsh_rppd in section res_wcs"):
+        kit.corner_param("cornerRES.lib", "res_wcs", "rsh_rppd")
+    with pytest.raises(kit.KitError, match="missing"):
+        kit.corner_param("cornerCAP.lib", "cap_typ", "cap_carea")

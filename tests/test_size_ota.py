@@ -88,8 +88,9 @@ def test_missing_stage_fails():
 # bias ratios from the corner prediction
 def bias_file(tmp_path, lowest=0.8, highest=1.2, chosen="sum"):
     path = tmp_path / "bias_corners.json"
-    path.write_text(json.dumps({"chosen": chosen, "references": {
-        "sum": {"lowest": {"ratio": lowest}, "highest": {"ratio": highest}}}}))
+    point = {"process": "tt", "temp": 27, "res": "typ"}
+    path.write_text(json.dumps({"typical": point, "points": [point], "chosen": chosen, "references": {
+        "sum": {"lowest": {"ratio": lowest, "point": point}, "highest": {"ratio": highest, "point": point}}}}))
     return path
 
 

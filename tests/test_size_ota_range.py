@@ -192,45 +192,51 @@ def test_missing_netlist_fails(tmp_path, sizing_path, build_file):
 
 
 # bias ratios
+TT_POINT = {"process": "tt", "temp": 27, "res": "typ"}
 SS = {"process": "ss", "temp": -40, "res": "wcs"}
+SS_RUN = {"name": "ss", **TT, "corner": "ss", "temp_c": -40, "res": "wcs"}
 
 
-def corners(ratios, points=({"process": "tt", "temp": 27, "res": "typ"}, SS), chosen="sum"):
-    return {"chosen": chosen, "points": list(points), "references": {"sum": {"ratios": ratios}}}
+def corners(ratios, points=(TT_POINT, SS), chosen="sum"):
+    records = [{**point, "ratio": ratio} for point, ratio in zip(points, ratios)]
+    return {"typical": TT_POINT, "points": list(points), "chosen": chosen, "references": {"sum": {"ratios": records}}}
 
 
-def test_bias_ratio_is_found():
-    assert ota_range.bias_ratio(corners([1.0, 0.9]), "ss", -40, "wcs") == 0.9
-    assert ota_range.bias_ratio(corners([1.0, {"ratio": 0.9}]), "ss", -40, "wcs") == 0.9
-    records = corners([1.0, 0.9], points=[{"process": "tt", "temp_c": 27, "res": "typ"}, {**SS, "temp_c": -40.0}])
-    assert ota_range.bias_ratio(records, "ss", -40, "wcs") == 0.9
-    assert ota_range.bias_ratio(records, "tt", 27, "typ") == 1.0
+def ratio_from(tmp_path, data, run=SS_RUN):
+    path = tmp_path / "bias_corners.json"
+    path.write_text(json.dumps(data))
+    return ota_range.read_bias(path, [run])[1][run["name"]]
+
+
+def test_bias_ratio_is_found(tmp_path):
+    assert ratio_from(tmp_path, corners([1.0, 0.9])) == 0.9
+    assert ratio_from(tmp_path, corners([1.0, 0.9], points=[TT_POINT, {**SS, "temp": -40.0}])) == 0.9
+    assert ratio_from(tmp_path, corners([1.0, 0.9]), {"name": "tt", **TT}) == 1.0
 
 
 @pytest.mark.parametrize("process, temp_c, res", [("ss", -40, "typ"), ("ss", 125, "wcs"), ("ss", -40.001, "wcs"), ("ff", -40, "wcs")])
-def test_bias_point_missing_fails(process, temp_c, res):
-    with pytest.raises(ota_range.OtaRangeError, match=f"no point at {process}, {temp_c} C, rppd {res}"):
-        ota_range.bias_ratio(corners([1.0, 0.9]), process, temp_c, res)
+def test_bias_point_missing_fails(tmp_path, process, temp_c, res):
+    run = {"name": "run", **TT, "corner": process, "temp_c": temp_c, "res": res}
+    with pytest.raises(ota_range.OtaRangeError, match=f"sum has no ratio at {process}, {temp_c} C, rppd {res}"):
+        ratio_from(tmp_path, corners([1.0, 0.9]), run)
 
 
-@pytest.mark.parametrize("ratio", [0, -0.9, "0.9", None, True, {"ratio": 0.0}, {"value": 0.9}])
-def test_bias_ratio_not_positive_fails(ratio):
-    with pytest.raises(ota_range.OtaRangeError, match="bias ratio of 'sum' at ss, -40 C, rppd wcs is"):
-        ota_range.bias_ratio(corners([1.0, ratio]), "ss", -40, "wcs")
+@pytest.mark.parametrize("ratio", [0, -0.9, "0.9", None, True])
+def test_bias_ratio_not_positive_fails(tmp_path, ratio):
+    with pytest.raises(ota_range.OtaRangeError, match="the ratio of sum at ss, -40 C, rppd wcs must be a positive number"):
+        ratio_from(tmp_path, corners([1.0, ratio]))
 
 
-@pytest.mark.parametrize("data", [
-    corners([1.0]),
-    corners([1.0, 0.9], chosen="nokit"),
-    corners([1.0, 0.9], chosen=["sum"]),
-    corners([1.0, 0.9], points=["tt", "ss"]),
-    corners({"tt": 1.0}),
-    {"chosen": "sum", "points": [SS], "references": ["sum"]},
-    {"chosen": "sum", "points": {"ss": SS}, "references": {"sum": {"ratios": [0.9]}}},
+@pytest.mark.parametrize("data, message", [
+    (corners([1.0, 0.9], chosen="nokit"), "chosen reference 'nokit' has no prediction"),
+    (corners([1.0, 0.9], chosen=["sum"]), "has no prediction"),
+    ({**corners([1.0, 0.9]), "references": ["sum"]}, "has no prediction"),
+    ({**corners([1.0, 0.9]), "references": {"sum": {"ratios": {"ss": 0.9}}}}, "references.sum.ratios must be a list"),
+    ({**corners([1.0, 0.9]), "references": {"sum": {"ratios": [0.9, 1.0]}}}, "sum has no ratio at ss"),
 ])
-def test_garbled_bias_corners_fail(data):
-    with pytest.raises(ota_range.OtaRangeError, match="hold no ratio for each point"):
-        ota_range.bias_ratio(data, "ss", -40, "wcs")
+def test_garbled_bias_corners_fail(tmp_path, data, message):
+    with pytest.raises(ota_range.OtaRangeError, match=message):
+        ratio_from(tmp_path, data)
 
 
 def test_bias_file_is_read(build_file):
@@ -243,7 +249,7 @@ def test_bias_file_is_read(build_file):
 
 
 def test_bias_file_faults_fail(tmp_path):
-    points = [{"name": "ss", **point(corner="ss", temp_c=-40, res="wcs")}]
+    points = [SS_RUN]
     with pytest.raises(ota_range.OtaRangeError, match="missing"):
         ota_range.read_bias(tmp_path / "absent.json", points)
     garbled = tmp_path / "garbled.json"
@@ -251,12 +257,12 @@ def test_bias_file_faults_fail(tmp_path):
     with pytest.raises(ota_range.OtaRangeError, match="not valid JSON"):
         ota_range.read_bias(garbled, points)
     partial = tmp_path / "partial.json"
-    partial.write_text(json.dumps({"chosen": "sum", "points": []}))
+    partial.write_text(json.dumps({"typical": TT_POINT, "chosen": "sum", "points": []}))
     with pytest.raises(ota_range.OtaRangeError, match="has no 'references'"):
         ota_range.read_bias(partial, points)
     other = tmp_path / "other.json"
-    other.write_text(json.dumps(corners([1.0, 0.9], points=[{"process": "tt", "temp": 27, "res": "typ"}, {**SS, "temp": 125}])))
-    with pytest.raises(ota_range.OtaRangeError, match=re.escape(f"{other}: the bias corners have no point at ss, -40 C")):
+    other.write_text(json.dumps(corners([1.0, 0.9], points=[TT_POINT, {**SS, "temp": 125}])))
+    with pytest.raises(ota_range.OtaRangeError, match=re.escape(f"{other}: sum has no ratio at ss, -40 C")):
         ota_range.read_bias(other, points)
 
 

@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -153,7 +152,7 @@ def slew_bench(sizing, stage):
 
 def printed(text, name):
     """The last value that the deck printed under this name, or None when it printed no number."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    found = [match.group(2) for match in map(ngspice.FIGURE.match, text.splitlines()) if match and match.group(1) == name]
     if not found:
         return None
     try:

@@ -292,6 +292,52 @@ def run(design_path, short_path, full_path, tables_folder, output):
     return result
 
 
+# reading the prediction back
+def read_prediction(path, error=BiasError):
+    """The written prediction, with a chosen reference that it holds."""
+    data = sizing_file.read_json(path, ("typical", "points", "references", "chosen"), error)
+    chosen, references = data["chosen"], data["references"]
+    if not isinstance(chosen, str) or not isinstance(references, dict) or not isinstance(references.get(chosen), dict):
+        raise error(f"{path}: the chosen reference {chosen!r} has no prediction")
+    return data
+
+
+def positive_ratio(value, where, error):
+    if not is_number(value) or not 0 < value < 100:
+        raise error(f"{where} must be a positive number, got {value!r}")
+    return float(value)
+
+
+def extremes(data, path, error=BiasError):
+    """Lowest and highest entry of the chosen reference, which must hold tt between them."""
+    chosen = data["chosen"]
+    found = {}
+    for key in ("lowest", "highest"):
+        entry = data["references"][chosen].get(key)
+        point = entry.get("point") if isinstance(entry, dict) else None
+        ratio = positive_ratio(entry.get("ratio") if isinstance(entry, dict) else None, f"{path}: {chosen}.{key}.ratio", error)
+        if not isinstance(point, dict):
+            raise error(f"{path}: {chosen}.{key}.point must be a table, not {point!r}")
+        found[key] = {"ratio": ratio, "point": point}
+    if not found["lowest"]["ratio"] <= 1 <= found["highest"]["ratio"]:
+        raise error(f"{path}: {chosen} must hold tt between its lowest ({found['lowest']['ratio']:g}) and highest "
+                    f"({found['highest']['ratio']:g}) ratio")
+    return found
+
+
+def ratio_at(data, name, process, temp, res, path, error=BiasError):
+    """One reference's ratio at a point of the prediction."""
+    reference = data["references"].get(name)
+    ratios = reference.get("ratios") if isinstance(reference, dict) else None
+    if not isinstance(ratios, list):
+        raise error(f"{path}: references.{name}.ratios must be a list of point records")
+    for entry in ratios:
+        if (isinstance(entry, dict) and entry.get("process") == process and entry.get("res") == res
+                and is_number(entry.get("temp")) and abs(entry["temp"] - temp) <= 1e-6):
+            return positive_ratio(entry.get("ratio"), f"{path}: the ratio of {name} at {process}, {temp} C, rppd {res}", error)
+    raise error(f"{path}: {name} has no ratio at {process}, {temp} C, rppd {res}")
+
+
 def describe(entry):
     point = entry["point"]
     return f"{entry['ratio']:.3f} at {point['process']}/{point['temp']} C/{point['res']} ({point['kind']})"

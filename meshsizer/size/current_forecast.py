@@ -5,6 +5,7 @@ import math
 
 from meshsizer import kit, sizing_file, spec
 from meshsizer.gmid import lookup
+from meshsizer.size import bias_corners
 
 ROWS = ("supply_current", "current_stretch")
 FIGURE = "power.i_total_ua"
@@ -98,38 +99,21 @@ def read_limits(path, kit_name):
     return limits, supplies[ROWS[0]]
 
 
-def ratio_at(data, name, point, path):
-    """One reference's ratio at the point where the chosen one has an extreme."""
-    where = {key: point.get(key) for key in ("process", "temp", "res")}
-    ratios = field(data, ("references", name, "ratios"), path)
-    if not isinstance(ratios, list):
-        raise ForecastError(f"{path}: references.{name}.ratios must be a list")
-    for entry in ratios:
-        if isinstance(entry, dict) and all(entry.get(key) == value for key, value in where.items()):
-            return positive(entry.get("ratio"), f"{path}: references.{name} at {where}")
-    raise ForecastError(f"{path}: references.{name} has no ratio at {where}")
-
-
 def read_bias(path):
-    data = sizing_file.read_json(path, ("chosen", "references", "typical"), ForecastError)
+    data = bias_corners.read_prediction(path, ForecastError)
     chosen = data["chosen"]
     if chosen not in BRANCHES:
         raise ForecastError(f"{path}: chosen reference {chosen!r} is none of {', '.join(BRANCHES)}")
-    reference = field(data, ("references", chosen), path)
-    bias = {"reference": chosen}
-    for case in ("lowest", "highest"):
-        point = field(reference, (case, "point"), f"{path}: references.{chosen}")
-        if not isinstance(point, dict):
-            raise ForecastError(f"{path}: references.{chosen}.{case}.point must be a table, not {point!r}")
-        bias[case] = {"ratio": positive_field(reference, (case, "ratio"), f"{path}: references.{chosen}"), "point": point,
-                      "ratios": {name: ratio_at(data, name, point, path) for name in BRANCHES[chosen]}}
     if not isinstance(data["typical"], dict):
         raise ForecastError(f"{path}: typical must be a table, not {data['typical']!r}")
-    bias["typical"] = {"ratio": 1.0, "point": data["typical"], "ratios": {name: 1.0 for name in BRANCHES[chosen]}}
-    lowest, highest = bias["lowest"]["ratio"], bias["highest"]["ratio"]
-    if not lowest <= 1 <= highest:
-        raise ForecastError(f"{path}: {chosen} must hold the typical point between its lowest ({lowest:g}) and "
-                            f"highest ({highest:g}) ratio")
+    bias = {"reference": chosen,
+            "typical": {"ratio": 1.0, "point": data["typical"], "ratios": {name: 1.0 for name in BRANCHES[chosen]}}}
+    for case, entry in bias_corners.extremes(data, path, ForecastError).items():
+        point = entry["point"]
+        ratios = {name: bias_corners.ratio_at(data, name, point.get("process"), point.get("temp"), point.get("res"),
+                                              path, ForecastError)
+                  for name in BRANCHES[chosen]}
+        bias[case] = {**entry, "ratios": ratios}
     return bias
 
 

@@ -7,6 +7,7 @@ from scipy.optimize import brentq
 
 from meshsizer import sizing_file, spec
 from meshsizer.gmid.lookup import load_devices
+from meshsizer.size import bias_corners
 
 CORNER, TEMP = "tt", 27
 
@@ -44,23 +45,10 @@ def read_stage(targets, name, path="design"):
 
 
 def read_bias(path):
-    """Lowest, typical and highest bias current of the chosen reference, relative to tt, from the corner prediction."""
-    data = sizing_file.read_json(path, ("chosen", "references"), SizingError)
-    chosen = data["chosen"]
-    reference = data["references"].get(chosen) if isinstance(data["references"], dict) else None
-    if not isinstance(reference, dict):
-        raise SizingError(f"{path}: the chosen reference '{chosen}' has no prediction")
-    ratios = {}
-    for key in ("lowest", "highest"):
-        entry = reference.get(key)
-        ratio = entry.get("ratio") if isinstance(entry, dict) else None
-        if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not 0 < ratio < 100:
-            raise SizingError(f"{path}: {chosen}.{key}.ratio must be a positive number, got {ratio!r}")
-        ratios[key] = float(ratio)
-    if ratios["lowest"] > 1 or ratios["highest"] < 1:
-        raise SizingError(f"{path}: {chosen} must hold tt between its lowest ({ratios['lowest']}) "
-                          f"and highest ({ratios['highest']}) ratio")
-    return {"reference": chosen, **ratios}
+    """Lowest and highest bias current of the chosen reference, relative to tt, from the corner prediction."""
+    data = bias_corners.read_prediction(path, SizingError)
+    found = bias_corners.extremes(data, path, SizingError)
+    return {"reference": data["chosen"], "lowest": found["lowest"]["ratio"], "highest": found["highest"]["ratio"]}
 
 
 def settling_tail(targets, stage_name, gm_id, lowest):

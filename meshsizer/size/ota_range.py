@@ -8,6 +8,7 @@ from pathlib import Path
 import jinja2
 
 from meshsizer import kit, ngspice, sizing_file, spec
+from meshsizer.size import bias_corners
 
 KEYS = ("drop_db", "span_v", "step_v", "points")
 POINT_KEYS = ("corner", "vdd", "temp_c", "res")
@@ -99,38 +100,12 @@ def read_sizing(path):
     return sizing
 
 
-def bias_ratio(data, process, temp_c, res):
-    """Bias current of the chosen reference at a corner point, relative to tt."""
-    chosen = data.get("chosen")
-    points = data.get("points")
-    references = data.get("references")
-    reference = references.get(chosen) if isinstance(references, dict) and isinstance(chosen, str) else None
-    ratios = reference.get("ratios") if isinstance(reference, dict) else None
-    if (not isinstance(points, list) or not isinstance(ratios, list) or len(points) != len(ratios)
-            or not all(isinstance(point, dict) for point in points)):
-        raise OtaRangeError(f"the bias corners hold no ratio for each point of the chosen reference '{chosen}'")
-
-    # A point may give its temperature as temp_c or temp, and a ratio may stand alone or in a
-    # record of its point.
-    for point, ratio in zip(points, ratios):
-        temp = point.get("temp_c", point.get("temp"))
-        if point.get("process") != process or point.get("res") != res or not is_number(temp) or abs(temp - temp_c) > 1e-6:
-            continue
-        value = ratio.get("ratio") if isinstance(ratio, dict) else ratio
-        if not is_number(value) or value <= 0:
-            raise OtaRangeError(f"the bias ratio of '{chosen}' at {process}, {temp_c} C, rppd {res} is {value!r}")
-        return float(value)
-    raise OtaRangeError(f"the bias corners have no point at {process}, {temp_c} C, rppd {res}")
-
-
 def read_bias(path, points):
-    data = sizing_file.read_json(path, ("chosen", "points", "references"), OtaRangeError)
-    found = {}
-    for point in points:
-        try:
-            found[point["name"]] = bias_ratio(data, point["corner"], point["temp_c"], point["res"])
-        except OtaRangeError as error:
-            raise OtaRangeError(f"{path}: {error}") from None
+    """The chosen reference and its ratio at every point."""
+    data = bias_corners.read_prediction(path, OtaRangeError)
+    found = {point["name"]: bias_corners.ratio_at(data, data["chosen"], point["corner"], point["temp_c"], point["res"],
+                                                  path, OtaRangeError)
+             for point in points}
     return data["chosen"], found
 
 
