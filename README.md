@@ -49,13 +49,16 @@ limited copy at those four points). Every row and part
 that is not met or not built yet is listed in `signoff/pending`, and the test cases that fail
 today are listed in `tests/misses.md`.
 
+The pins of `dsm2` (`doc/cells.md`, the modulator):
+
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| INP, INN | input | differential input, common mode at VCM |
-| OUTP, OUTN | output | differential output |
-| CMC | input | common-mode control, from the integrator's CMFB |
-| VBN | bias | 0.5 µA into the pin from the bias generator, also the CMFB's reference voltage |
+| CLK | input | 1.024 MHz, phase 1 follows CLK high |
+| INP, INN | input | differential input around VCM |
+| VREFP, VREFN, VCM | input | references |
+| DOUT | output | the bit, from the comparator's set-reset latch |
+| VBN | input | 1 µA sunk for the two OTAs (0.5 µA each), until the bias cell exists |
 
 ## Set-up
 

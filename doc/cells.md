@@ -42,7 +42,7 @@ extraction by Magic (one device per finger) gives the same 20, 30 and 16 devices
 
 DOUT is no longer a registered output. It changes once a clock, after the comparator decides in
 phase 1, so its edge follows the rising edge of P1 by the decision time: up to 10 ns at every
-corner by the `comp_decision` row, which is 4 to 8 ns on the extracted cell (table below). P1
+corner by the `comp_decision` row, which is 2.3 to 4.9 ns on the extracted cell (table below). P1
 rises a few ns after CLK rises, by the clock generator's delays. A user reads DOUT on the falling
 edge of CLK, or on the next rising edge, and the bit is held for a whole clock.
 
@@ -57,9 +57,9 @@ placed once, with the top plate (`PLUS`) on the side that does not drive.
 
 | path, each side | int1 | int2 |
 |---|---|---|
-| sampling | Cs1, 4 units: input transmission gate on P1D, top plate to VCM on P1, to the summing node on P2 | Cs2, 3 units: int1's output on P1D, back to VCM on P2D |
+| sampling | Cs1, 4 units: input transmission gate on P1D, top plate to VCM on P1, to the summing node on P2 | Cs2, 2 units: int1's output on P1D, back to VCM on P2D |
 | feedback | Cs1's bottom plate to VREFP or VREFN through the select lines | Cdac2, 1 unit: VCM on P1D, VREFP or VREFN through the same select lines, top plate shared with Cs2 |
-| integrating | Ci1, 24 units | Ci2, 24 units |
+| integrating | Ci1, 16 units | Ci2, 20 units |
 
 With the bit high, SELPP pulls the P side's bottom plate to VREFP and SELNN the N side's to VREFN,
 so the loop subtracts the reference from a positive output. The four select lines come from the
@@ -149,11 +149,11 @@ one back, so the cell has 20 devices, within the 20 that the plan allows.
 `make size` of 2026-12-23.
 
 - **Offset.** The loop shapes a comparator offset like quantization noise, so it costs no SNDR
-  and only moves int2's output. The behavioural model leaves 59 mV between int2's largest swing
-  (0.706 V at the largest stable input) and the OTA's range (0.765 V), and we allow that at 3
-  sigma. With the measured OTA range and today's coefficients it leaves 207 mV (1.054 V against
-  0.847 V, `make size` of 2026-12-25), and the pair stays at the minimum. The kit gives 7 mV µm for the threshold of sg13_hv_nmos, so a 1 µm × 0.45 µm pair has a
-  sigma of 14.8 mV and needs no more than the 1 µm minimum width that we set.
+  and only moves int2's output. The behavioural model leaves 207 mV between int2's peak swing
+  (0.847 V at the largest stable input) and its allowed swing (1.054 V, the OTA's measured range
+  with 15 % margin, `make size` of 2026-12-25), and we allow that at 3 sigma. The kit gives
+  7 mV µm for the threshold of sg13_hv_nmos, so a 1 µm × 0.45 µm pair has a sigma of 14.8 mV and
+  needs no more than the 1 µm minimum width that we set.
 - **Decision time.** The pair's current discharges both sides until the latch's pmos turn on,
   its gm integrating the input meanwhile, then the cross-coupled inverters regenerate with
   tau = C/(gm_n + gm_p), and the buffer, the set device and the latch raise Q. Currents and

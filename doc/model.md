@@ -80,30 +80,30 @@ w2 belong to the loop with a1 = a2 = 1. `dsm/scaling.py` works from that loop in
    six input bins from 3 to 43 and three phases each, because the peaks depend on the input
    frequency and phase.
 3. It picks the largest a1 and then the largest a2 from the candidates in `design/dsm2.toml`
-   whose peaks stay within the OTA's output range with 15 % margin. At 3.0 V each OTA output
-   keeps 0.55 V for its current source and 0.5 V for its cascode at either rail, so it swings
-   ±0.45 V around 1.5 V, which is ±0.9 V differential and 0.765 V with the margin. The chosen
-   loop is swept again to confirm it, and the result goes to `build/model/dsm2.json`.
+   whose peaks stay within each integrator's allowed swing: its OTA's measured differential
+   output range (`size/ota_range.py`) with 15 % margin. Both OTAs reach ±1.24 V at their worst
+   point, ss, 3.0 V and -40 °C, so each integrator may swing 1.054 V (`doc/sizing.md`). The
+   chosen loop is swept again to confirm it, and the result goes to `build/model/dsm2.json`.
 
-The result of `make model` on 2026-12-23:
+The result of `make model` on 2026-12-25:
 
 | figure | value |
 |---|---|
-| a1, b1 | 0.1667, 1 (Ci1 = 6 Cs1) |
-| a2, b2 | 0.125, 0.3334 (Ci2 = 8 Cs2, int2's DAC capacitor a third of Cs2) |
+| a1, b1 | 0.25, 1 (Ci1 = 4 Cs1) |
+| a2, b2 | 0.1, 0.5 (Ci2 = 10 Cs2, int2's DAC capacitor half of Cs2) |
 | largest stable level | -0.5 dBFS (0.944 V peak) |
-| peak swing of int1 up to that level | 0.638 V |
-| peak swing of int2 up to that level | 0.706 V |
-| swings at -6 dBFS (bin 23, 8192 clocks) | 0.443 V and 0.080 V |
+| peak swing of int1 up to that level | 0.957 V |
+| peak swing of int2 up to that level | 0.847 V |
+| swings at -6 dBFS (bin 23, 8192 clocks) | 0.665 V and 0.097 V |
 | SQNR at -6 dBFS, OSR 128, 8192 clocks | 84.6 dB |
 
 With the plan's first coefficient of 0.5 and shared sampling and DAC capacitors (b2 = 1),
 int1 reaches 1.91 V over the same cases, far beyond the OTA's range. Keeping int1 within range
-takes a1 = 1/6, and the NTF then needs b2 = 1/3, so int2's DAC capacitor can no longer be its
-sampling capacitor. This is a change to the plan, and its review is in `doc/design_review.rst`.
-Note that the smaller step at int1's output does not shorten the slewing much, because the OTA
-still has to take the charge of Cs1 at its input. So the OTA sizing keeps the plan's 1.0 V step
-until the sizing models the settling from that charge.
+takes a1 = 1/4, and the NTF then needs b2 = 1/2, so int2's DAC capacitor can no longer be its
+sampling capacitor: it is half of it (one unit against Cs2's two). This is a change to the plan,
+and its review is in `doc/design_review.rst`. The smaller step at int1's output does not shorten
+the slewing much, because the OTA still has to take the charge of Cs1 at its input, so the OTA
+sizing slews from the summing node's jump at the start of phase 2 (`doc/sizing.md`).
 
 ## Peer comparison
 

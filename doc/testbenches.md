@@ -115,18 +115,19 @@ The settling bench runs int1 and int2 as cells, with the clock generator and the
 from bench inputs. Four clocks with no input and a bit that alternates let the CMFB settle from
 its starting point, and the states stay within a third of a volt. In the fifth clock int1 samples its largest
 stable input (0.944 V differential, the model's stable amplitude) and int2 samples int1's peak
-swing (0.638 V), and the bit is low, so both feed back with the opposite sign. CLK then stays low
-for 3 µs, so phase 2 is held.
+swing (0.957 V), and the bit is low, so both feed back with the opposite sign. CLK then stays low
+for 1.5 µs, so phase 2 is held.
 
 The step is measured from CLK falling at 50 %, where phase 2's half clock begins, and the final
 value is read 1 ns before the end. `settle_int1_ns` and `settle_int2_ns` are the last time each
 differential output leaves a band of 0.1 % of its own step around the final value, so the first
 move of int1's output, which goes the wrong way, is never cut off. `settle_ns` is the worse of
-the two. The deck runs at reltol 1e-5 and tmax 1 ns, because 0.1 % of int2's step is 0.12 mV.
+the two. The deck runs at reltol 1e-5 and tmax 2 ns, because 0.1 % of int2's step is 0.15 mV.
 
-The expected steps are a1 (0.944 V + 1 V) = 324.0 mV for int1 and a2 (0.638 V + 1 V/3) =
-121.4 mV for int2. If a measured step falls more than 2 % short, the deck echoes which one and
-prints no settling time, so the row fails. At tt the bench read 323.98 mV and 121.39 mV.
+The expected steps are a1 (0.944 V + 1 V) = 486.0 mV for int1 and a2 (0.957 V + 1 V/2) =
+145.7 mV for int2. If a measured step falls more than 2 % short, the deck echoes which one and
+prints no settling time, so the row fails. At tt the bench read 486.0 mV and 145.7 mV (`signoff
+run signoff/dsm2.toml` of 2026-12-25).
 
 | figure | meaning |
 |---|---|
@@ -155,14 +156,15 @@ The 16384-clock `sndr_long` bench is not built yet.
 
 The comparator is clocked at 1.024 MHz with CK high from a quarter clock on, as P1 is, and its
 inputs are driven through int2's output as it holds in phase 1: the OTA's output resistance
-(1/gm, 12 kΩ) and the 0.20 pF that each output sees. Q and QB carry 50 fF each, the DOUT pin's
-load and the DAC select's gates. Each ngspice run is two clocks, a full-scale input (int2's
-largest swing, 0.706 V) of one sign and then a level. The control script finds the level at
-which the bit changes, after a full-scale input of each sign, by bisection over the allowed
-offset of ±59 mV in 10 steps, so the trip points are resolved to 0.12 mV. The decision time is
-then taken 1 mV past each trip point, after a full-scale input of the other sign, so that Q must
-change. If the bit is high at the lowest level or low at the highest, the deck echoes that the
-trip point is not valid and prints no memory, offset or decision time.
+(1/gm of int2's OTA, 30.2 kΩ) and the 72 fF that each output sees, Ci2 in series with the
+summing node. Q and QB carry 50 fF each, the DOUT pin's load and the DAC select's gates. Each
+ngspice run is two clocks, a full-scale input (int2's peak swing, 0.847 V) of one sign and then a
+level. The control script finds the level at which the bit changes, after a full-scale input of
+each sign, by bisection over the allowed offset of ±207 mV in 10 steps, so the trip points are
+resolved to 0.40 mV. The decision time is then taken 1 mV past each trip point, after a
+full-scale input of the other sign, so that Q must change. If the bit is high at the lowest
+level or low at the highest, the deck echoes that the trip point is not valid and prints no
+memory, offset or decision time.
 
 The deck runs at reltol 1e-4. At the default of 1e-3 the latch resolves its input only to
 several mV, and the testbench read a memory of more than 6 mV that the circuit does not have.
