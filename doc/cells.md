@@ -104,10 +104,11 @@ testbench.
 The integrators settle within the 488 ns row at every one of the 45 corner, supply and
 temperature points on the schematic with the re-sized OTAs and an ideal bias (`signoff run
 signoff/dsm2.toml` of 2026-12-25): 206 to 290 ns, worst at ff, 3.0 V and 125 °C, with int2 the
-slower of the two at 125 °C. The steps were 486.0 mV and 145.7 mV. In the same run the modulator
-drew 29.86 to 31.59 µA at 3.3 V at the 14 of 15 points where the power bench ran to its end,
-0.32 to 0.40 µA of it from each of VREFP and VREFN. Before the re-sizing it drew 53.1 to 54.3 µA
-(CI's run of 2026-12-24). With the PWL clock the schematic's 4096-clock sndr runs of 2026-12-24,
+slower of the two at 125 °C. In `.ci/run`'s sign-off on a clean clone of commit 32ef143 (also
+2026-12-25) the steps were 485.9 to 486.0 mV and 145.6 mV at every point, against 486.0 and
+145.7 mV expected. In both runs the modulator drew 29.86 to 31.59 µA at 3.3 V at the 14 of 15
+points where the power bench ran to its end, 0.32 to 0.40 µA of it from each of VREFP and VREFN.
+Before the re-sizing it drew 53.1 to 54.3 µA (CI's run of 2026-12-24). With the PWL clock the schematic's 4096-clock sndr runs of 2026-12-24,
 with the earlier OTAs and coefficients, completed at ss (80.7 dB) and for two of three mismatch
 samples (85.3 and 85.1 dB), without noise sources, against 87.5 dB for the behavioural model on
 the same record (-6 dBFS at bin 3, 32 clocks of warm-up, a1 = 1/6, a2 = 1/8, b2 = 1/3). The runs
@@ -137,8 +138,9 @@ through the cross-coupled devices, the inner nodes kept a trace of the last deci
 memory was 5 to 10 mV. With pmos set devices on ON and OP instead of buffers, the memory turned
 into about 5 mV of the opposite sign, because those devices turn on exactly when the latch starts
 to regenerate. Inverter buffers give both outputs the same load whatever the latch holds, and the
-equalizer resets DP and DN to the same potential. With both, the memory is at the testbench's
-resolution of 0.12 mV on the schematic and on the extracted cell.
+equalizer resets DP and DN to the same potential. With both, the memory is within one step of
+the testbench's bisection on the extracted cell: 0.40 mV at tt, ff, sf and fs and 0 at ss, with
+a step of 0.40 mV (`.ci/run`'s sign-off on a clean clone of commit 32ef143, 2026-12-25).
 
 The fix costs three devices over a plain NAND latch, and dropping one inner reset device gives
 one back, so the cell has 20 devices, within the 20 that the plan allows.

@@ -126,8 +126,8 @@ the two. The deck runs at reltol 1e-5 and tmax 2 ns, because 0.1 % of int2's ste
 
 The expected steps are a1 (0.944 V + 1 V) = 486.0 mV for int1 and a2 (0.957 V + 1 V/2) =
 145.7 mV for int2. If a measured step falls more than 2 % short, the deck echoes which one and
-prints no settling time, so the row fails. At tt the bench read 486.0 mV and 145.7 mV (`signoff
-run signoff/dsm2.toml` of 2026-12-25).
+prints no settling time, so the row fails. At tt the bench read 486.0 mV and 145.6 mV (`.ci/run`'s
+`signoff run signoff/dsm2.toml` on a clean clone of commit 32ef143, 2026-12-25).
 
 | figure | meaning |
 |---|---|
