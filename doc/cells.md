@@ -108,12 +108,12 @@ slower of the two at 125 °C. In `.ci/run`'s sign-off on a clean clone of commit
 2026-12-25) the steps were 485.9 to 486.0 mV and 145.6 mV at every point, against 486.0 and
 145.7 mV expected. In both runs the modulator drew 29.86 to 31.59 µA at 3.3 V at the 14 of 15
 points where the power bench ran to its end, 0.32 to 0.40 µA of it from each of VREFP and VREFN.
-Before the re-sizing it drew 53.1 to 54.3 µA (CI's run of 2026-12-24). With the PWL clock the schematic's 4096-clock sndr runs of 2026-12-24,
-with the earlier OTAs and coefficients, completed at ss (80.7 dB) and for two of three mismatch
-samples (85.3 and 85.1 dB), without noise sources, against 87.5 dB for the behavioural model on
-the same record (-6 dBFS at bin 3, 32 clocks of warm-up, a1 = 1/6, a2 = 1/8, b2 = 1/3). The runs
-at tt and ff and the third sample stopped (`doc/simulation_cost.md`). They have not been run with
-today's OTAs and coefficients.
+Before the re-sizing it drew 53.1 to 54.3 µA (CI's run of 2026-12-24). With the PWL clock the
+schematic's 4096-clock sndr runs of 2026-12-24, with the earlier OTAs and coefficients,
+completed at ss (80.7 dB) and for two of three mismatch samples (85.3 and 85.1 dB), without
+noise sources, against 87.5 dB for the behavioural model on the same record (-6 dBFS at bin 3,
+32 clocks of warm-up, a1 = 1/6, a2 = 1/8, b2 = 1/3). The runs at tt and ff and the third sample
+stopped (`doc/simulation_cost.md`). They have not been run with today's OTAs and coefficients.
 
 ## Comparator
 
